@@ -1,0 +1,22 @@
+* swaytrack drop: dropout at 50 mA, input swept down from 2.7 V
+.include spice/swaytrack.spice
+
+vsup sup 0 {vdd}
+rsup sup vin 10m
+vrefsrc refsrc 0 1.2
+rref refsrc vref 10k
+xdut vin vref vout 0 swaytrack
+cout vout cesr 1u
+resr cesr 0 10m
+iload vout 0 50m
+
+.control
+save v(vin) v(vout)
+dc vsup 2.7 1.7 -2m
+let vref27 = v(vout)[0]
+let vtrip = 0.99*vref27
+meas dc vin_trip find v(vin) when v(vout)=vtrip cross=1
+let dropout_mv = (vin_trip - vtrip)*1e3
+print dropout_mv
+.endc
+.end

@@ -1,0 +1,29 @@
+* swaytrack start: 10 us supply ramp with the reference already up
+.include spice/swaytrack.spice
+.param rload=1e9
+
+* dc value for the separate operating point, pwl for the transient
+vsup sup 0 dc {vdd} pwl(0 0 5u 0 15u {vdd})
+rsup sup vin 10m
+vrefsrc refsrc 0 1.2
+rref refsrc vref 10k
+xdut vin vref vout 0 swaytrack
+cout vout cesr 1u
+resr cesr 0 10m
+rl vout 0 {rload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vin)
+
+* final value: regulated output at the same supply, load and corner
+op
+let vfinal_v = v(vout)
+print vfinal_v
+
+tran 0.1u 400u
+let vfinal = 0*time + op1.vfinal_v
+wrdata start.dat v(vout) vfinal v(vin)
+.endc
+.end

@@ -1,0 +1,27 @@
+.subckt swaytrack_core vin vref vout vss fbe fbd
+xbias vin vss nb pb pc nc swaytrack_bias
+xea vin vss vref fbe eao eax nb pb pc nc swaytrack_ea
+xbuf vin vss eao pg swaytrack_buf
+xpass vinp pg voutp swaytrack_pass
+xtrk vin pg eao eax vout fbd swaytrack_trk
+xdiv vout fbd vss swaytrack_div
+
+* pass device paths
+rvin vin vinp 0.05
+rvout voutp vout 0.05
+
+* wire loads
+cnb nb vss 20f
+cpb pb vin 20f
+cpc pc vin 20f
+cnc nc vss 20f
+ceao eao vss 20f
+ceax eax vss 20f
+cfbe fbe vss 20f
+cfbd fbd vss 20f
+cpg pg vin 100f
+.ends swaytrack_core
+
+.subckt swaytrack vin vref vout vss
+xcore vin vref vout vss fb fb swaytrack_core
+.ends swaytrack

@@ -1,0 +1,50 @@
+.subckt swaytrack_ea vin vss vref fb eao eax nb pb pc nc
+
+* soft start, 1.5 MOhm and 20 pF, tau 30 us
+XRS1 vref ss1 vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRS2 ss1 ss2 vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRS3 ss2 ssn vss sky130_fd_pr__res_high_po w=0.35 l=500
+XCS1 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCS2 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCS3 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCS4 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* soft-start reset
+* rst is pulled up by a long always-on pmos and held low by a unit sink once nb is up,
+* so the soft-start capacitor is emptied at every supply rise even with vref already present
+XMR1 rs1 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR2 rs2 vss rs1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR3 rst vss rs2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR4 rst nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
+XMR5 ssn rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2
+XMR6 eao rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2
+
+* tail, three unit sinks, 6 uA
+XMT1 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
+XMT2 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
+XMT3 tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
+
+* input pair, 120 um2 each, weak inversion for gm near 90 uS
+XM1 f1 ssn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=121 ps=121
+XM2 f2 fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=121 ps=121
+
+* folding sources, 3.5 units, 7 uA each
+XMF1 f1 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 ad=8.1 as=8.1 pd=57 ps=57
+XMF2 f2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 ad=8.1 as=8.1 pd=57 ps=57
+
+* pmos cascodes
+XMC1 eax pc f1 vin sky130_fd_pr__pfet_g5v0d10v5 w=28 l=1 ad=8.1 as=8.1 pd=57 ps=57
+XMC2 eao pc f2 vin sky130_fd_pr__pfet_g5v0d10v5 w=28 l=1 ad=8.1 as=8.1 pd=57 ps=57
+
+* wide-swing nmos cascode mirror, 4 uA a side at unit density
+XMK1 eax nc m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
+XMK2 eao nc m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
+XMM1 m1 eax vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.6 as=4.6 pd=33 ps=33
+XMM2 m2 eax vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.6 as=4.6 pd=33 ps=33
+
+* bleed on eao, about 0.2 uA
+* holds the output low while the pair is cut off below its common-mode range, so the pass
+* device stays off during soft start; costs about 2 mV of offset at fb
+XMB eao nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.23 as=0.23 pd=3.2 ps=3.2
+
+.ends swaytrack_ea
