@@ -1,15 +1,14 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEMO_BENCHES := func stab step psrr drop acc iq start biasup
+DEMO_BENCHES := func stab step psrr drop acc iq start biasup restart
 
 .PHONY: demo test measure-test signoff pending clean
 
 demo:
-	@for bench in $(DEMO_BENCHES); do \
-	  signoff sim signoff/swaytrack.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim signoff/swaytrack.toml $(DEMO_BENCHES) --corner tt --samples 0
+	@cat $$(ls -td build/signoff/swaytrack.sim.*/spec | head -n 1)/table.md
 
-test: measure-test signoff pending
+test: measure-test pending signoff
 
 measure-test:
 	$(PYTHON) -m pytest -q tests

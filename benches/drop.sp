@@ -1,4 +1,7 @@
 * swaytrack drop: dropout at 50 mA, input swept down from 2.7 V
+* The sweep stops at 1.8 V, below any trip point a 50 mA pass device can reach (a trip under
+* 1.8 V would mean a dropout under 21 mV); at 1.75 V and ss, -40 C the bias start-up no longer
+* converges, which would abort the run after the trip was found.
 .include spice/swaytrack.spice
 
 vsup sup 0 {vdd}
@@ -12,7 +15,7 @@ iload vout 0 50m
 
 .control
 save v(vin) v(vout)
-dc vsup 2.7 1.7 -2m
+dc vsup 2.7 1.8 -2m
 let vref27 = v(vout)[0]
 let vtrip = 0.99*vref27
 meas dc vin_trip find v(vin) when v(vout)=vtrip cross=1

@@ -11,6 +11,7 @@ MIN_POINTS = 10
 COLUMNS = {
     "step": ("time", "v(vout)", "iload"),
     "start": ("time", "v(vout)", "vfinal", "v(vin)"),
+    "restart": ("time", "v(vout)", "vfinal", "v(vin)"),
     "stab": ("frequency", "tv", "tv", "ti", "ti"),
 }
 
@@ -114,8 +115,12 @@ def measure_step(time, vout, iload):
     return figures, []
 
 
-def measure_start(time, vout, vfinal, vin):
-    """Settling time, overshoot and peak of the output after a supply ramp."""
+def measure_start(time, vout, vfinal, vin, restart=False):
+    """Settling time, overshoot and peak of the output after a supply ramp.
+
+    A start ramps the supply up from zero; a restart starts regulated, drops the supply to zero and
+    ramps it back, and is timed from that last ramp.
+    """
     _check_axis(time, "time")
 
     final = vfinal[0]
@@ -127,18 +132,33 @@ def measure_start(time, vout, vfinal, vin):
     supply = vin[-1]
     if not supply > 0:
         raise MeasureError(f"v(vin) ends at {supply:g} V")
-    if vin[0] > START_EDGE * supply:
-        raise MeasureError("v(vin) starts above 1 % of its last value; the ramp start is not in the data")
-    t_ramp = _crossing(time, vin, START_EDGE * supply, 0, rising=True)
+    level = START_EDGE * supply
+    if restart:
+        if vin[0] <= level:
+            raise MeasureError("v(vin) starts below 1 % of its last value; a restart starts powered")
+        low = np.flatnonzero(vin <= level)
+        if low.size == 0:
+            raise MeasureError("v(vin) never falls below 1 % of its last value")
+        t_ramp = _crossing(time, vin, level, int(low[-1]), rising=True)
+    else:
+        if vin[0] > level:
+            raise MeasureError("v(vin) starts above 1 % of its last value; the ramp start is not in the data")
+        t_ramp = _crossing(time, vin, level, 0, rising=True)
+    if t_ramp is None:
+        raise MeasureError("v(vin) never rises through 1 % of its last value")
 
     band = START_BAND * final
     if abs(vout[-1] - final) > band:
         raise MeasureError(f"output {vout[-1]:.6g} V at the last sample is outside 3 % of vfinal {final:.6g} V")
     settled = _last_exit(time, vout, final, band)
-    if settled is None or settled < t_ramp:
-        raise MeasureError("output is inside the 3 % band before the supply ramp; the start-up is not in the data")
+    if restart:
+        # an output that the capacitor held inside the band through the drop has nothing to settle
+        settled = t_ramp if settled is None else max(settled, t_ramp)
+    elif settled is None or settled < t_ramp:
+        raise MeasureError("output is inside the 3 % band all through the supply ramp; the start-up is not in the data")
 
-    peak = vout.max()
+    _, after = _window(time, vout, t_ramp, time[-1])
+    peak = after.max()
     figures = {
         "settle_us": (settled - t_ramp) * 1e6,
         "overshoot_pct": max(0.0, (peak - final) / final * 100),
@@ -194,7 +214,7 @@ def main(argv=None):
         elif args.kind == "step":
             figures, notes = measure_step(*columns)
         else:
-            figures, notes = measure_start(*columns)
+            figures, notes = measure_start(*columns, restart=args.kind == "restart")
     except MeasureError as error:
         print(f"measure {args.kind}: {error}", file=sys.stderr)
         return 1

@@ -10,11 +10,20 @@ XCS3 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCS4 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * soft-start reset
-* rst is pulled up by a long always-on pmos and held low by a unit sink once nb is up,
-* so the soft-start capacitor is emptied at every supply rise even with vref already present
-XMR1 rs1 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* rst follows a vin rise through XCR and is held up by a weak always-on pmos string until a unit
+* sink pulls it low once nb is up, so the soft-start capacitor is emptied at every supply rise
+* even with vref already present. The string has a diode drop and eight long devices so that
+* its current stays well under the unit sink at 5.5 V; three devices without the diode gave
+* 1.9 uA at ss, -40 C, 5.5 V, beat the 1.3 uA sink there and held the regulator off.
+XCR rst vin sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, lifts rst with a fast vin edge
+XMR1 rs1 rs1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; diode drop, pull-up 0.22 uA at 5.5 V
 XMR2 rs2 vss rs1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMR3 rst vss rs2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR3 rs3 vss rs2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR7 rs4 vss rs3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR8 rs5 vss rs4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR9 rs6 vss rs5 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR10 rs7 vss rs6 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMR11 rst vss rs7 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMR4 rst nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
 XMR5 ssn rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2
 XMR6 eao rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2

@@ -67,6 +67,27 @@ def start_waveform(overshoot=True):
     return time, vout, np.full_like(time, VFINAL), vin
 
 
+def restart_waveform(drops=((50e-6, 150e-6),), held=False):
+    """Powered at 3.3 V; each drop falls to 0 V in 10 us at its start and ramps back in 10 us at its end."""
+    time = np.linspace(0, 600e-6, 60001)
+    vin = np.full_like(time, 3.3)
+    vout = np.full_like(time, VFINAL)
+    for fall, rise in drops:
+        vin = np.minimum(vin, np.interp(time, [fall, fall + 10e-6, rise, rise + 10e-6], [3.3, 0.0, 0.0, 3.3]))
+        if not held:
+            # the output falls to 0.5 V with the supply, then starts as in start_waveform
+            dip = np.interp(time, [fall, fall + 10e-6], [VFINAL, 0.5])
+            back = np.where(
+                time < rise + 12e-6,
+                0.5,
+                VFINAL * (1 + 0.04 * np.exp(-(time - rise - 22e-6) / 20e-6)),
+            )
+            back = np.where((time >= rise + 12e-6) & (time < rise + 22e-6),
+                            np.interp(time, [rise + 12e-6, rise + 22e-6], [0.5, 1.04 * VFINAL]), back)
+            vout = np.where(time < fall, vout, np.where(time < rise, dip, back))
+    return time, vout, np.full_like(time, VFINAL), vin
+
+
 def injections(gain):
     return gain * (1 + RATIO) + RATIO, gain * (1 + 1 / RATIO) + 1 / RATIO
 
@@ -128,6 +149,49 @@ def test_start_fails_when_unsettled_or_vfinal_bad():
         measure.measure_start(time, 0.95 * vout, vfinal, vin)
     with pytest.raises(measure.MeasureError, match="not positive"):
         measure.measure_start(time, vout, 0 * vfinal, vin)
+
+
+def test_start_stuck_overshoot_is_not_final():
+    # peak 2.0 V, then only the divider's 3 uA on 1 uF: 3 mV/ms, so 1.997 V after 1 ms;
+    # against the regulated 1.8 V that is 11 % high and outside 3 %, so no figure may come out
+    time = np.linspace(0, 1e-3, 10001)
+    vin = np.interp(time, [10e-6, 20e-6], [0.0, 3.3])
+    vout = np.where(time < 30e-6, np.interp(time, [12e-6, 30e-6], [0.0, 2.0]), 2.0 - 3.0 * (time - 30e-6))
+    with pytest.raises(measure.MeasureError, match="outside 3 %"):
+        measure.measure_start(time, vout, np.full_like(time, VFINAL), vin)
+
+
+# restart
+
+RESTART_SETTLE_US = 22 + 20 * math.log(4 / 3) - 0.1
+RESTART_OVERSHOOT = 4.0
+
+
+def test_restart_figures_time_the_last_ramp():
+    figures, _ = measure.measure_start(*restart_waveform(), restart=True)
+    assert figures["settle_us"] == pytest.approx(RESTART_SETTLE_US, abs=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(RESTART_OVERSHOOT, abs=1e-4)
+    assert figures["vout_peak_v"] == pytest.approx(1.04 * VFINAL, abs=1e-5)
+
+
+@pytest.mark.parametrize("drops", [((50e-6, 100e-6), (250e-6, 400e-6)), ((50e-6, 200e-6), (300e-6, 350e-6))])
+def test_restart_uses_the_last_of_two_unequal_drops(drops):
+    figures, _ = measure.measure_start(*restart_waveform(drops), restart=True)
+    assert figures["settle_us"] == pytest.approx(RESTART_SETTLE_US, abs=1e-3)
+
+
+def test_restart_held_output_has_nothing_to_settle():
+    figures, _ = measure.measure_start(*restart_waveform(held=True), restart=True)
+    assert figures["settle_us"] == 0.0
+    assert figures["overshoot_pct"] == 0.0
+
+
+def test_restart_needs_a_powered_start_and_a_drop():
+    time, vout, vfinal, vin = start_waveform()
+    with pytest.raises(measure.MeasureError, match="starts below"):
+        measure.measure_start(time, vout, vfinal, vin, restart=True)
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.measure_start(time, vout, vfinal, np.full_like(time, 3.3), restart=True)
 
 
 # stab
@@ -231,6 +295,14 @@ def test_cli_start(tmp_path):
     figures = figures_of(result.stdout)
     expected = {"settle_us": 22 + 20 * math.log(4 / 3) - 10.1, "overshoot_pct": 4.0, "vout_peak_v": 1.872}
     assert figures == pytest.approx(expected, abs=1e-3)
+
+
+def test_cli_restart(tmp_path):
+    write_table(tmp_path / "restart.dat", measure.COLUMNS["restart"], restart_waveform())
+    result = run_cli(tmp_path, "restart")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["settle_us"] == pytest.approx(RESTART_SETTLE_US, abs=1e-3)
 
 
 def test_cli_stab(tmp_path):
