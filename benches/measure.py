@@ -11,9 +11,9 @@ MIN_POINTS = 10
 COLUMNS = {
     "step": ("time", "v(vout)", "iload"),
     "start": ("time", "v(vout)", "vfinal", "v(vin)"),
-    "restart": ("time", "v(vout)", "vfinal", "v(vin)"),
     "stab": ("frequency", "tv", "tv", "ti", "ti"),
 }
+COLUMNS["restart"] = COLUMNS["start"]
 
 STEP_EDGE = 0.01
 STEP_BEFORE = 5e-6
