@@ -16,4 +16,4 @@ Fix
 
 The sweep stops at 1.8 V. A trip point below that would mean a dropout under 21 mV at 50 mA, which
 the pass device cannot reach, and a trip that is not found still voids the run. The slow ``drop``
-run then gave 167.8 mV at −40 °C and 231.9 mV at 85 °C.
+run (``signoff sim``, samples 0) then gave 167.8 mV at −40 °C and 231.9 mV at 85 °C.
