@@ -1,14 +1,25 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEMO_BENCHES := func stab step psrr drop acc iq start biasup restart
+DEMO_BENCHES := func stab step psrr drop acc iq start biasup restart line
+DRAWN := swaytrack_ea swaytrack_buf swaytrack_trk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: demo test measure-test signoff pending clean
+.PHONY: demo test measure-test signoff pending layout clean
 
 demo:
 	signoff sim signoff/swaytrack.toml $(DEMO_BENCHES) --corner tt --samples 0
 	@cat $$(ls -td build/signoff/swaytrack.sim.*/spec | head -n 1)/table.md
 
-test: measure-test pending signoff
+test: measure-test pending layout signoff
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
+	test -s $@
 
 measure-test:
 	$(PYTHON) -m pytest -q tests

@@ -24,7 +24,7 @@ XMR8 rs5 vss rs4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 XMR9 rs6 vss rs5 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMR10 rs7 vss rs6 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMR11 rst vss rs7 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMR4 rst nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
+XMR4 rst nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=4 ad=14 as=14 pd=97 ps=97
 XMR5 ssn rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2
 XMR6 eao rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5.2 ps=5.2
 
