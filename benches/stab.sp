@@ -18,7 +18,7 @@ iz 0 xdut.xtrk.z dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(fbe) v(fbd) i(vinj) v(xdut.xtrk.z)
+save v(fbe) v(fbd) i(vinj) v(xdut.xtrk.z) v(xdut.xtrk.vinf)
 
 ac dec 20 1 100meg
 let tv = -v(fbd)/v(fbe)
@@ -30,11 +30,12 @@ let ti = -(1 + i(vinj))/i(vinj)
 let tv = ac1.tv
 wrdata stab.dat tv ti
 
-* r_z from the impedance at the string's node at 1 Hz, where cc is open
+* r_z from the impedance at the string's node at 1 Hz, where cc is open, taken against the
+* filtered supply that the string returns to
 alter iinj ac = 0
 alter iz ac = 1
 ac lin 1 1 1
-let rz_ohm = mag(v(xdut.xtrk.z))
+let rz_ohm = mag(v(xdut.xtrk.z) - v(xdut.xtrk.vinf))
 print rz_ohm
 .endc
 .end

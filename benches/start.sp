@@ -15,7 +15,7 @@ rl vout 0 {rload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin)
+save v(vout) v(vin) i(vsup)
 
 * final value: regulated output at the same supply, load and corner
 op
@@ -25,5 +25,10 @@ print vfinal_v
 tran 0.1u 400u
 let vfinal = 0*time + op1.vfinal_v
 wrdata start.dat v(vout) vfinal v(vin)
+
+* peak input current, for the datasheet's inrush figure
+meas tran isup_low min i(vsup) from=0 to=400u
+let iin_peak_ma = -isup_low*1e3
+print iin_peak_ma
 .endc
 .end

@@ -10,7 +10,8 @@ xdiv vout fbd vss swaytrack_div
 rvin vin vinp 0.05
 rvout voutp vout 0.05
 
-* wire loads
+* wire loads between blocks
+* extraction covers only the inside of the drawn blocks, so these stay while the top level is not drawn
 cnb nb vss 20f
 cpb pb vin 20f
 cpc pc vin 20f

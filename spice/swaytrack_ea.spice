@@ -53,7 +53,9 @@ XMM2 m2 eax vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.6 as=4.6 pd=33 ps
 
 * bleed on eao, about 0.2 uA
 * holds the output low while the pair is cut off below its common-mode range, so the pass
-* device stays off during soft start; costs about 2 mV of offset at fb
-XMB eao nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.23 as=0.23 pd=3.2 ps=3.2
+* device stays off during soft start. The cascode keeps its output resistance off eao, because
+* a plain sink took 2.1 dB of gain at ff, 85 C and left it under 70 dB.
+XMB1 eao nc mb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=1 ad=0.23 as=0.23 pd=3.2 ps=3.2
+XMB2 mb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.23 as=0.23 pd=3.2 ps=3.2
 
 .ends swaytrack_ea
