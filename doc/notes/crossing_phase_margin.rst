@@ -56,13 +56,13 @@ leaves the crossover, which R_z sets, in place.
 After extraction
 ----------------
 
-The last line of the table was drawn and extracted. ``signoff sim`` of ``stab`` on the extracted
-network then gave 35.1° at slow, 36.5° at tt and 35.9° at fast, all at 50 mA and 10 mΩ, against
-62° to 65° on the schematic. The bottom plates of Cc and its copy add 0.24 pF from Z and from ZR to
-VSS, and the interleaved columns 87 fF from Z to ZR. With 0.7 MΩ of R_z at 50 mA they put a pole
-near the 0.8 MHz crossover. Runs of the slow deck on edited copies of the extracted netlist gave
-53.0° without those three capacitors, 48.6° with R_s scaled back to 600 kΩ, and 54.9° with R_s at
-600 kΩ and Cc halved.
+A network with Mz of W/L = 250, R_s of 1 MΩ, R_fix of 2 MΩ and Cc of 30 pF was drawn and extracted.
+``signoff sim`` of ``stab`` on the extracted network then gave 35.1° at slow, 36.5° at tt and 35.9°
+at fast, all at 50 mA and 10 mΩ, against 62° to 65° on the schematic. The bottom plates of Cc and
+its copy add 0.24 pF from Z and from ZR to VSS, and the interleaved columns 87 fF from Z to ZR. With
+0.7 MΩ of R_z at 50 mA they put a pole near the 0.8 MHz crossover. Runs of the slow deck on edited
+copies of the extracted netlist gave 53.0° without those three capacitors, 48.6° with R_s scaled
+back to 600 kΩ, and 54.9° with R_s at 600 kΩ and Cc halved.
 
 Drawn again with R_s of 600 kΩ and R_fix of 2.4 MΩ, the extracted network gave 46.6° at slow and
 40.2° at ss, −40 °C and 5.5 V, both at 50 mA. Copies of that netlist with R_s scaled to 400 kΩ and
@@ -74,7 +74,38 @@ Fix
 Mz and its replica are W/L = 250 (20 fingers of 12.5 µm, L = 1 µm) and Cc and its copy are 30 pF.
 R_s and its copy are 400 kΩ, so that R_z at heavy load stays near 0.35 MΩ and the pole of Z's
 parasitic capacitance stays well above the crossover. R_fix and its copy are 3 MΩ, so that R_z at
-10 µA stays above the 1 MΩ that the block's own row asks (1.05 MΩ at slow on the schematic) even
+10 µA stays above the 1 MΩ that the block's own row asks (1.025 MΩ at slow on the schematic) even
 though Mz already conducts there. The project's configuration holds two crossing rows on the
 extracted netlists, ``pm_cold_high_supply`` (ss, −40 °C, 5.5 V) and ``pm_hot_low_supply`` (ff,
 85 °C, 2.7 V). Figures at every crossing are in ``doc/crossings.rst``.
+
+Still open
+----------
+
+``pm_cold_high_supply`` is met on the schematic (61.1° at 30 µA) but not after extraction, where
+the ``signoff sim`` run of ``stab`` gave 42.1° at 30 µA and 10 mΩ. Mz is weak there and R_z is
+1.32 MΩ, so the 0.24 pF from Z to VSS and the 87 fF from Z to ZR put a pole near 360 kHz, four
+times the crossover. Runs of that deck on edited copies of the extracted netlist gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Phase margin at 30 µA
+   * - as extracted
+     - 42.1°
+   * - capacitance of Z and ZR to VSS and to each other halved (as a stacked MIM would give)
+     - 46.3°
+   * - those capacitances removed
+     - 51.6°
+   * - Z to ZR coupling removed
+     - 45.5°
+   * - bottom plates moved from Z to EAO
+     - 43.0°
+   * - Cc and its parasitic capacitance halved
+     - 43.9°, and 41.4° at ff, 85 °C, 2.7 V, 10 µA
+
+A lower R_z at that point needs a stronger Mz, but at 2.7 V and −40 °C Mz is already 1.0 MΩ at 10 µA
+while at 5.5 V it is 1.7 MΩ at 30 µA, so every Mz that lowers the second takes R_z at 10 µA at the
+slow corner under the block row's 1 MΩ (0.99 MΩ with W/L = 350 and R_s of 500 kΩ). The row stays in
+``signoff/pending`` with its figure.

@@ -1,10 +1,10 @@
 Output dip after a falling supply step
 ======================================
 
-The ``line`` bench steps VIN from 2.7 to 5.5 V and back with the reference held. The ``signoff sim``
-run of ``line`` at slow (samples 0, schematic) gave an output dip of 163.1 mV at 50 mA with a 100 ns
-edge, over the 120 mV of the project's ``line_deviation`` row. The other corners gave at most
-66.7 mV. The row is not met and stands in ``signoff/pending`` with its figure from the sign-off run.
+The ``line`` bench steps VIN from 2.7 to 5.5 V and back with the reference held. With the first
+tracking network, the ``signoff sim`` run of ``line`` at slow (samples 0, schematic) gave an output
+dip of 163.1 mV at 50 mA with a 100 ns edge, over the 120 mV of the project's ``line_deviation``
+row. The other corners gave at most 66.7 mV.
 
 Cause
 -----
@@ -18,15 +18,11 @@ the output was short of its load current for about 3.3 µs, and 50 mA drew the 1
 at 50 mV/µs. The lowest output came 3.9 µs after the edge.
 
 The current drawn out of Cc is the step divided by R_z, whatever the edge rate or the size of Cc,
-so the row asks either for a mirror current above 2.8 V / R_z or for R_z above 0.7 MΩ at 50 mA.
-The phase margin after extraction asks for R_z near 0.35 MΩ at 50 mA (see
-``crossing_phase_margin.rst``), which draws about 8 µA, so the dip grew further in the final
-network.
+so without a change of topology the row asks either for a mirror current above 2.8 V / R_z or for
+R_z above 0.7 MΩ at 50 mA.
 
 Attempts
 --------
-
-Each attempt met the row and broke another.
 
 .. list-table::
    :header-rows: 1
@@ -47,5 +43,14 @@ Each attempt met the row and broke another.
      - 88.8 mV extracted
      - phase margin 35.1° at slow, 50 mA, extracted (``crossing_phase_margin.rst``)
 
-The dips are from ``signoff sim`` runs of ``line`` at slow on copies of the netlists with each
-change, on the schematic except where marked.
+With R_s at 400 kΩ, as the extracted phase margin needs, the drawn network gave 460.9 mV.
+
+Fix
+---
+
+Mz, its replica and both R_fix strings return to ``vinf`` instead of VIN. ``vinf`` is VIN through
+2 MΩ with 10 pF to VSS (20 µs). No DC current flows in that branch, so ``vinf`` equals VIN at DC,
+and above about 8 kHz it is an AC ground as VIN was, so the loop and the replica's cancellation are
+unchanged. A falling VIN now reaches Z slowly enough for Cc to follow. The ``signoff sim`` run of
+``line`` at the three corners (samples 0) gave at most 11.4 mV on the schematic, and the extracted
+figure is in the README. The bench that measures R_z takes it between Z and ``vinf``.
