@@ -106,3 +106,94 @@ Cases of the second reading
        missing or non-finite side failing, and tested with the model 3 dB above and below the
        transistors. The rule stands in ``signoff/pending``.
      - none yet, listed in ``signoff/pending``
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every binding row on the schematic at tt, slow and fast. Its review gave
+the first four cases below. The others came up while the corners were closed, the crossings run
+and the EA, buffer and tracking network drawn. Several of them changed the architecture: the EA's
+bleed is cascoded, the tracking network has a larger Mz, Cc of 30 pF instead of about 10 pF, R_z
+from about 0.35 MΩ at 50 mA to 1 to 1.5 MΩ at 10 µA, and a filtered supply return.
+
+Figures in this table come from the sign-off run ``signoff run signoff/swaytrack.toml`` on commit
+e1aa295 in a fresh clone, with the EA, buffer and tracking network extracted and the bias, pass
+device and divider on the schematic, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - 1
+     - ``swaytrack_trk`` had no ``vss`` port. Once drawn, its guard ring, resistor bodies and
+       substrate would form a floating inner net of the extracted netlist, which LVS does not
+       report.
+     - hides a floating substrate after extraction
+     - A ``vss`` port, connected at the top level. The resistor bodies sit on the substrate and are
+       tied to ``vss`` in the schematic, and the layout rings the resistor array with a ``vss``
+       substrate tie.
+     - ``signoff run signoff/swaytrack_trk.toml``: LVS matches all seven ports. In the extracted
+       netlist every net reaches a device, all 88 resistor bodies are on ``vss`` and the Mz wells
+       on ``vinf``. ``stab`` and ``psrr`` on it: least phase margin 58.6° (slow, 50 mA, 10 mΩ),
+       PSRR at least 64.8 dB at 1 kHz and 50.7 dB at 100 kHz.
+   * - 2
+     - A supply step of 3.3 to 5.5 V in 100 ns at tt lifted ``rst`` to 1.02 V through the 0.2 pF
+       kick capacitor, the soft-start node fell 3.6 mV and VOUT dipped 12.7 mV for about 600 µs.
+     - costs line transient and output accuracy
+     - The sink on ``rst`` is six unit sinks (see ``notes/reset_refire.rst``).
+     - The ``line`` bench with the project's rows ``line_softstart`` (at most 10 mV) and
+       ``line_deviation`` (at most 120 mV, the specification's bar for a full-range load step):
+       3.24 mV (fast, 100 ns, 50 mA) and 11.9 mV (fast, 1 µs, 50 mA). ``rst`` rises to at most
+       64.8 mV. Start-up and restart rows as in the README.
+   * - 3
+     - Start-up inrush: the soft start acts only once its RC passes the input pair's common-mode
+       threshold, so the output jumps by about 1.4 V in about 10 µs.
+     - no row; the datasheet must give it
+     - None in this release. ``start`` prints the peak supply current ``iin_peak_ma``.
+     - ``start`` with the 10 µs ramp: 270 mA with no load and 274 mA at 36 Ω (tt), 191 and 193 mA
+       (slow), 425 and 436 mA (fast).
+   * - 4
+     - PSRR rests on the replica branch and the mirror, and the start-up on the reset's pull-up
+       against its sink and on the bias start-up, but no row had mismatch samples.
+     - could hide a failure of ``psrr_1k``, ``psrr_100k`` and the start-up rows
+     - The project's rows ``psrr_1k_mismatch``, ``psrr_100k_mismatch``,
+       ``startup_settle_mismatch``, ``startup_overshoot_mismatch`` and ``bias_startup_mismatch``,
+       30 fixed-seed samples at each corner, every sample held to the specification's limit.
+     - Worst samples: 57.97 dB at 1 kHz (fast), 48.42 dB at 100 kHz (fast), settling 153.8 µs
+       (slow, 36 Ω), overshoot 0.016 % (fast), bias 0.925 µA (slow).
+   * - 5
+     - At the crossings, Mz follows the pass device's source-gate voltage, which falls at a high
+       supply. At ss, −40 °C and 5.5 V the first network gave 36.7° at 100 µA, and with doubled EA
+       currents 7.8° at ff with high passives.
+     - blocks ``pm`` at the crossings
+     - Mz of W/L = 250, Cc of 30 pF, R_fix of 3 MΩ (see ``notes/crossing_phase_margin.rst``). Two
+       crossings became rows of the configuration.
+     - ``make crossings`` (schematic): least 46.8° (ff, high passives, 5.5 V, −40 °C, 30 µA).
+       Extracted: ``pm_hot_low_supply`` 54.5°, ``pm_cold_high_supply`` 42.1°, which is listed in
+       ``signoff/pending``.
+   * - 6
+     - Extraction adds 0.24 pF from Z to VSS (Cc's bottom plates) and 87 fF from Z to ZR. With
+       R_z of 0.7 MΩ at 50 mA the pole sat near the crossover: 35.1° at slow, 50 mA.
+     - blocks ``pm`` after extraction
+     - R_s of 400 kΩ, so R_z at 50 mA is about 0.35 MΩ.
+     - ``stab`` extracted: least 58.6° over the three corners (slow, 50 mA, 10 mΩ).
+   * - 7
+     - A falling supply step draws ΔV / R_z out of Cc and its replica, more than the mirror's
+       4 µA, and the mirror cuts off: 163.1 mV at slow, 50 mA with the first network, 460.9 mV
+       with R_s of 400 kΩ.
+     - blocks the project's ``line_deviation``
+     - Mz, its replica and both R_fix strings return to a filtered supply (2 MΩ, 10 pF) with no
+       DC current (see ``notes/line_step_dip.rst``).
+     - ``line_deviation``: 11.9 mV (fast, 1 µs, 50 mA).
+   * - 8
+     - The plain bleed on EAO took 2.1 dB of the EA's gain at ff and 85 °C: 69.37 dB against the
+       architecture's 70 dB.
+     - blocks the EA's own row ``ea_gain``
+     - The bleed is cascoded (see ``notes/ea_gain_bleed.rst``).
+     - ``signoff run signoff/swaytrack_ea.toml``: 83.60, 81.94 and 71.05 dB extracted. At two
+       crossings the gain is 69.1 and 69.5 dB, listed in ``signoff/pending``.

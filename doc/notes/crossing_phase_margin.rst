@@ -22,7 +22,7 @@ Attempts
 
 Each line is a set of ``signoff sim`` runs of ``stab`` (samples 0, schematic, 10 mΩ, 10 µA to
 50 mA) on a copy of the netlists with the change, with the least phase margin over the crossing
-corners that were run. The first three kept the doubled EA currents.
+corners that were run. The first two kept the doubled EA currents.
 
 .. list-table::
    :header-rows: 1

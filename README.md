@@ -12,10 +12,10 @@ on the pass device's gate, moves the compensation zero with the load-dependent o
        │               │                │                  │               │
  ┌─────┴─────┐   ┌─────┴──────┐   ┌─────┴──────┐    ┌──────┴─────┐   ┌─────┴─────┐
  │ bias      │nb │ EA, NMOS-in│EAO│ buffer     │ PG │ pass PMOS  │   │ trk       │
- │ beta mult.├──►│ folded     ├──►│ NMOS CS,   ├───►│ 6.6 mm     │   │ Mz + Rs   │
- │ + start-up│pb │ cascode,   │   │ PMOS diode │    └──────┬─────┘   │ ∥ Rfix,   │
- └───────────┘pc │ soft start │   │ + R_N      │           │ VOUT    │ Cc,       │
-              nc │ + reset    │   └────────────┘           │         │ replica,  │
+ │ beta mult.├──►│ folded     ├──►│ NMOS CS,   ├───►│ 6.6 mm     │   │ filtered  │
+ │ + start-up│pb │ cascode,   │   │ PMOS diode │    └──────┬─────┘   │ VIN, Mz + │
+ └───────────┘pc │ soft start │   │ + R_N      │           │ VOUT    │ Rs ∥ Rfix,│
+              nc │ + reset    │   └────────────┘           │         │ Cc, copy, │
                  └──▲─────▲───┘                            │         │ Cf        │
                     │     │                                │         └┬───┬───┬──┘
  VREF ──────────────┘     │ FB     ┌─────────────┐         │   to: EAO,EAX  PG  VOUT,FB
@@ -28,71 +28,113 @@ on the pass device's gate, moves the compensation zero with the load-dependent o
 ## Results
 
 Every figure is the worst over the conditions of its row, from the sign-off run
-`signoff run signoff/swaytrack.toml` on commit adfb342 in a fresh clone. All are simulated on the
-schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no row
-has an extracted figure. The accuracy rows use 30 fixed-seed mismatch samples at each corner, the
-others none.
+`signoff run signoff/swaytrack.toml` on commit e1aa295 in a fresh clone. The EA, the buffer and the
+tracking network are simulated from their extracted layouts ("extracted" below); the bias, the pass
+device and the divider are not drawn and are simulated from their schematics with junction areas and
+estimated wire loads between the blocks. The mismatch rows use 30 fixed-seed samples at each
+corner, the others none.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| `function_tt` output at 10 mA | 1.746 to 1.854 V | 1.7953 V | tt | met, schematic |
-| `function` output at 10 mA | 1.746 to 1.854 V | 1.7941 V | fast | met, schematic |
-| `pm` phase margin, 10 µA to 50 mA | ≥ 45° | 66.4° | fast, 10 µA, 10 mΩ | met, schematic |
-| `pm_stretch` (stretch) | ≥ 55° | 66.4° | fast, 10 µA, 10 mΩ | met, schematic |
-| `undershoot` 100 µA to 50 mA in 1 µs | ≤ 120 mV | 21.4 mV | slow, 10 mΩ | met, schematic |
-| `recovery` to within 1 % | ≤ 20 µs | 5.10 µs | slow, 10 mΩ | met, schematic |
-| `psrr_1k` at 10 mA | ≥ 55 dB | 65.9 dB | fast | met, schematic |
-| `psrr_100k` at 10 mA | ≥ 26 dB | 48.1 dB | slow, 10 mΩ | met, schematic |
-| `psrr_100k_stretch` (stretch) | ≥ 40 dB | 48.1 dB | slow, 10 mΩ | met, schematic |
-| `dropout` at 50 mA | ≤ 300 mV | 231.9 mV | slow, 85 °C | met, schematic |
-| `accuracy_low`, mean − 3σ | ≥ 1.746 V | 1.7816 V | fast | met, schematic |
-| `accuracy_high`, mean + 3σ | ≤ 1.854 V | 1.8092 V | slow | met, schematic |
-| `iq` with no load | ≤ 60 µA | 29.0 µA | tt | met, schematic |
-| `startup_settle` to within 3 % | ≤ 200 µs | 145.0 µs | slow, 36 Ω | met, schematic |
-| `startup_overshoot` | ≤ 5 % | 0.0018 % | fast, no load | met, schematic |
-| `bias_startup` bias 200 µs after the ramp | ≥ 0.5 µA | 1.35 µA | slow | met, schematic |
-| `model_agreement` PSRR at 10 kHz | ≤ 3 dB | none | | pending, no model yet |
-| `restart_settle` (own row) after a 100 µs drop-out | ≤ 200 µs | 146.5 µs | slow, 36 Ω | met, schematic |
-| `restart_overshoot` (own row) | ≤ 5 % | 0.0018 % | fast, no load | met, schematic |
+| row | limit | figure | where | netlist | status |
+|---|---|---|---|---|---|
+| `function_tt` output at 10 mA | 1.746 to 1.854 V | 1.7952 V | tt | extracted | met |
+| `function` output at 10 mA | 1.746 to 1.854 V | 1.7942 V | fast | extracted | met |
+| `pm` phase margin, 10 µA to 50 mA | ≥ 45° | 58.6° | slow, 50 mA, 10 mΩ | extracted | met |
+| `pm_stretch` (stretch) | ≥ 55° | 58.6° | slow, 50 mA, 10 mΩ | extracted | met |
+| `undershoot` 100 µA to 50 mA in 1 µs | ≤ 120 mV | 32.3 mV | slow, 10 mΩ | extracted | met |
+| `recovery` to within 1 % | ≤ 20 µs | 11.6 µs | slow, 10 mΩ | extracted | met |
+| `psrr_1k` at 10 mA | ≥ 55 dB | 64.8 dB | slow, 10 mΩ | extracted | met |
+| `psrr_100k` at 10 mA | ≥ 26 dB | 50.7 dB | fast, 10 mΩ | extracted | met |
+| `psrr_100k_stretch` (stretch) | ≥ 40 dB | 50.7 dB | fast, 10 mΩ | extracted | met |
+| `dropout` at 50 mA | ≤ 300 mV | 234.7 mV | slow, 85 °C | extracted | met |
+| `accuracy_low`, mean − 3σ | ≥ 1.746 V | 1.7807 V | fast | extracted | met |
+| `accuracy_high`, mean + 3σ | ≤ 1.854 V | 1.8099 V | slow | extracted | met |
+| `iq` with no load | ≤ 60 µA | 28.3 µA | tt | extracted | met |
+| `startup_settle` to within 3 % | ≤ 200 µs | 152.8 µs | slow, 36 Ω | extracted | met |
+| `startup_overshoot` | ≤ 5 % | 0.0097 % | fast, no load | extracted | met |
+| `bias_startup` bias 200 µs after the ramp | ≥ 0.5 µA | 1.42 µA | slow | extracted | met |
+| `model_agreement` PSRR at 10 kHz | ≤ 3 dB | none | | | pending, no model yet |
+| `restart_settle` (own) after a 100 µs drop-out | ≤ 200 µs | 153.9 µs | slow, 36 Ω | extracted | met |
+| `restart_overshoot` (own) | ≤ 5 % | 0.011 % | fast, no load | extracted | met |
+| `pm_hot_low_supply` (own) ff, 85 °C, 2.7 V | ≥ 45° | 54.5° | 30 µA, 10 mΩ | extracted | met |
+| `pm_cold_high_supply` (own) ss, −40 °C, 5.5 V | ≥ 45° | 42.1° | 30 µA, 10 mΩ | extracted | missed, pending |
+| `line_deviation` (own) 2.7 to 5.5 V step and back | ≤ 120 mV | 11.9 mV | fast, 1 µs, 50 mA | extracted | met |
+| `line_softstart` (own) soft-start node drop | ≤ 10 mV | 3.24 mV | fast, 100 ns, 50 mA | extracted | met |
+| `psrr_1k_mismatch` (own) every sample | ≥ 55 dB | 57.97 dB | fast, 10 mΩ | extracted | met |
+| `psrr_100k_mismatch` (own) every sample | ≥ 26 dB | 48.42 dB | fast, 10 mΩ | extracted | met |
+| `startup_settle_mismatch` (own) every sample | ≤ 200 µs | 153.8 µs | slow, 36 Ω | extracted | met |
+| `startup_overshoot_mismatch` (own) every sample | ≤ 5 % | 0.016 % | fast, no load | extracted | met |
+| `bias_startup_mismatch` (own) every sample | ≥ 0.5 µA | 0.925 µA | slow | extracted | met |
 
 The tt, slow and fast corners are tt at 3.3 V and 27 °C, ss with high resistors and capacitors at
 2.7 V and −40 °C, and ff with low resistors and capacitors at 5.5 V and 85 °C. The `drop` bench sets
-its own supply and temperature, as the definition of dropout requires. The planted fault
-`tests/faults/mz_gate_at_vin.patch` (Mz's gate tied to VIN) is caught by `pm` at 24.7° (slow, 50 mA).
+its own supply and temperature, as the definition of dropout requires. The `start` bench also prints
+the peak supply current during the 10 µs ramp for the datasheet, at most 436 mA (fast, 36 Ω).
 
-The run ended SIGNOFF OPEN. What is not met or not built yet is listed in `signoff/pending`, which
-`make test` prints: the model and its agreement row, the drawn EA, buffer and tracking network, the
-second circuit fault, the layout fault, the crossing runs and the datasheet.
+The run ended SIGNOFF OPEN with `model_agreement` and `pm_cold_high_supply` open. The planted fault
+`tests/faults/mz_gate_at_source.patch` (Mz's gate tied to its source in the schematic and the layout)
+is caught by `pm`. A clean clone ran `.ci/run` with an empty HOME in 9 min 28 s on 8 cores.
+
+## Layout
+
+The EA, the buffer and the tracking network are drawn by the Magic Tcl scripts in `layout/` from the
+kit's device generators, and `make layout` builds them into `build/layout/`. Each has its own
+sign-off configuration of kind `analog` (`signoff/swaytrack_ea.toml`, `swaytrack_buf.toml`,
+`swaytrack_trk.toml`) with DRC in KLayout and Magic, LVS, extraction and one bench of the block loaded
+by its next stage. All three ended SIGNOFF PASS in the run above.
+
+| cell | size | area | block row | figure (extracted) |
+|---|---|---|---|---|
+| `swaytrack_ea` | 128.06 × 175.10 µm | 22,425 µm² | `ea_gain` ≥ 70 dB | 71.05 dB (fast) |
+| `swaytrack_buf` | 13.79 × 35.14 µm | 485 µm² | `pg_pole` ≥ 100 kHz | 208.9 kHz (tt) |
+| `swaytrack_trk` | 442.43 × 144.00 µm | 63,709 µm² | `rz_light` 1 to 2 MΩ | 1.033 to 1.516 MΩ |
+
+![EA](doc/swaytrack_ea.png) ![buffer](doc/swaytrack_buf.png) ![tracking network](doc/swaytrack_trk.png)
+
+The pictures are made by `make plots` with `doc/plot_layout.py` and the KLayout Python module
+(`PYTHON_EXE`). The three blocks take 86,619 µm² against the architecture's 200 × 200 µm, mostly MIM
+capacitance, which `signoff/pending` lists. The trk configuration plants a layout fault,
+`tests/faults/trk_zr_shorted_to_z.patch` (the replica's Z node shorted to the main one), which LVS
+catches.
+
+## Crossings
+
+`make crossings` runs every bench once at six more corners that the specification's ranges allow
+(slow devices at 5.5 V, fast devices at 2.7 V, and slow or fast devices with the opposite passives at
+both temperature ends), from `crossings/swaytrack_crossings.toml` and outside CI. Its figures are in
+`doc/crossings.rst`. Two crossings that moved the phase margin became the own rows above, and the
+block rows that the crossings miss are listed in `signoff/pending`.
 
 ## Use
 
 ```
 make demo    # runs every bench at the typical corner and prints the table of rows
-make test    # measurement tests, the pending list, then signoff run on each configuration
+make test    # measurement tests, the pending list, the layout, then signoff run on each configuration
 ```
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU
-make and patch, and `signoff`, the sign-off command. The last line of `signoff run` is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. `.ci/run` installs what is missing and runs `make test`.
+The project needs ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
+numpy and pytest, GNU make and patch, and `signoff`, the sign-off command. The last line of
+`signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list. `.ci/run` installs what is missing and runs `make test`.
 
 ## Blocks
 
 | cell | ports | circuit |
 |---|---|---|
 | `swaytrack_bias` | `vin vss nb pb pc nc` | Beta multiplier, K = 4, 2 µA a branch at tt, cascoded against the supply, with a start-up kick and a leak of under 0.3 µA |
-| `swaytrack_ea` | `vin vss vref fb eao eax nb pb pc nc` | NMOS-input folded cascode, 6 µA tail, wide-swing cascode mirror with its input brought out as EAX. VREF enters through a 1.5 MΩ, 20 pF soft start, which a reset empties at every supply rise |
+| `swaytrack_ea` | `vin vss vref fb eao eax nb pb pc nc` | NMOS-input folded cascode, 6 µA tail, wide-swing cascode mirror with its input brought out as EAX, cascoded bleed on EAO. VREF enters through a 1.5 MΩ, 20 pF soft start, which a reset empties at every supply rise |
 | `swaytrack_buf` | `vin vss eao pg` | NMOS common source into a PMOS diode of two pass fingers (ratio 165), with R_N of 150 kΩ from VIN to PG |
 | `swaytrack_pass` | `vin pg vout` | PMOS, W = 6.6 mm in 330 fingers, L = 0.5 µm |
-| `swaytrack_trk` | `vin pg eao eax vout fb` | Mz (W/L = 35) in series with 600 kΩ, in parallel with R_fix of 2 MΩ, into Cc of 15 pF at EAO. A matched replica into EAX cancels the supply ripple. Cf of 8 pF across R1 |
+| `swaytrack_trk` | `vin vss pg eao eax vout fb` | Mz (W/L = 250) in series with 400 kΩ, in parallel with R_fix of 3 MΩ, into Cc of 30 pF at EAO. A matched replica into EAX cancels the supply ripple. Both return to VIN through 2 MΩ with 10 pF to VSS. Cf of 8 pF across R1 |
 | `swaytrack_div` | `vout fb vss` | Six 100 kΩ res_high_po units, R1 : R2 = 1 : 2 |
 
 Each cell is a hand-written subcircuit in `spice/`, and `spice/swaytrack.spice` connects them with
-the estimated wire loads (20 fF on each inner net, 100 fF on PG, 50 mΩ in each pass-device path).
-The testbenches in `benches/` are plain ngspice decks. `benches/measure.py` computes the step,
-start-up, restart and loop-gain figures from their data files and is tested in `tests/`.
+the estimated wire loads between the blocks (20 fF on each inner net, 100 fF on PG, 50 mΩ in each
+pass-device path), which stay because the top level is not drawn. The testbenches in `benches/` are
+plain ngspice decks. `benches/measure.py` computes the step, start-up, restart and loop-gain figures
+from their data files and is tested in `tests/`.
 
 ## Design notes
 
-The review of the plan and the cases it raised are in `doc/design_review.rst`. Design failures met
-while building, each with its cause and fix, are in `doc/notes/`.
+The review of the plan, the review of the first circuit and the cases they raised are in
+`doc/design_review.rst`. Design failures met while building, each with its cause and fix, are in
+`doc/notes/`.
