@@ -3,7 +3,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 SIZE = 480
@@ -13,18 +12,16 @@ def render(gds, png, layers):
     if not os.path.isfile(gds):
         sys.exit(f"missing layout {gds}")
 
-    layout = db.Layout()
-    layout.read(gds)
-    top = layout.top_cell()
-    box = top.dbbox()
-    if box.empty():
-        sys.exit(f"empty layout {gds}")
-
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(gds, True)
+    index = view.load_layout(gds, True)
+    top = view.cellview(index).layout().top_cell()
+    box = top.dbbox()
+    if box.empty():
+        sys.exit(f"empty layout {gds}")
+
     if os.path.isfile(layers):
         view.load_layer_props(layers)
     view.max_hier()
