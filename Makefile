@@ -15,7 +15,7 @@ test: measure-test pending layout signoff
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
 	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }

@@ -1,15 +1,5 @@
+source layout/draw.tcl
 cd build/layout/swaytrack_trk
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
-        [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values 0 0 1 1
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
