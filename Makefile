@@ -21,11 +21,54 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
 	test -s $@
 
-plots: $(DRAWN:%=doc/%.png)
+plots: $(DRAWN:%=doc/%.png) curves
 
 doc/%.png: build/layout/%.gds doc/plot_layout.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) doc/plot_layout.py $< $@
+
+# datasheet curves
+# Each group of runs has its own --out folder, because signoff empties that folder and applies
+# --corner and --at to every bench it is given.
+CURVE_GROUPS := stab corners start line drop_tt drop_slow drop_fast model
+CURVE_INPUTS := signoff/swaytrack.toml signoff/swaytrack.limits.toml $(wildcard spice/*.spice) $(DRAWN:%=build/layout/%.gds)
+CURVE_SIM = --samples 0 -j $(JOBS) --out $(@D)
+
+.PHONY: curves model
+curves: $(CURVE_GROUPS:%=build/plots/%/done)
+	$(PYTHON) doc/plot_curves.py build/plots --doc doc
+
+# the model at every corner, with its sweeps over load and frequency
+model: build/plots/model/done
+	$(PYTHON) model/tables.py build/plots/model/spec/model
+
+build/plots/model/done: $(wildcard model/*) $(CURVE_INPUTS)
+	signoff sim signoff/swaytrack.toml model --corner tt,slow,fast $(CURVE_SIM)
+	touch $@
+
+build/plots/stab/done: benches/stab.sp $(CURVE_INPUTS)
+	signoff sim signoff/swaytrack.toml stab --corner tt --at iload=10u,1m,50m --at esr=10m $(CURVE_SIM)
+	touch $@
+
+build/plots/corners/done: benches/step.sp $(CURVE_INPUTS)
+	signoff sim signoff/swaytrack.toml step --corner tt,slow,fast --at esr=10m $(CURVE_SIM)
+	touch $@
+
+build/plots/start/done: benches/start.sp $(CURVE_INPUTS)
+	signoff sim signoff/swaytrack.toml start --corner tt --at rload=1e9,36 $(CURVE_SIM)
+	touch $@
+
+build/plots/line/done: benches/line.sp $(CURVE_INPUTS)
+	signoff sim signoff/swaytrack.toml line --corner tt --at iload=10u,50m --at edge=100n $(CURVE_SIM)
+	touch $@
+
+# the dropout row sets its own temperatures, so each corner is swept alone at its own
+build/plots/drop_tt/done: DROP_TEMP := 27
+build/plots/drop_slow/done: DROP_TEMP := -40
+build/plots/drop_fast/done: DROP_TEMP := 85
+build/plots/drop_%/done: benches/drop.sp $(CURVE_INPUTS)
+	signoff sim signoff/swaytrack.toml drop --corner $* --at temp=$(DROP_TEMP) $(CURVE_SIM)
+	touch $@
 
 measure-test:
 	$(PYTHON) -m pytest -q tests

@@ -14,8 +14,11 @@ resr cesr 0 10m
 iload vout 0 50m
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vin) v(vout)
 dc vsup 2.7 1.8 -2m
+wrdata drop.dat v(vin) v(vout)
 let vref27 = v(vout)[0]
 let vtrip = 0.99*vref27
 meas dc vin_trip find v(vin) when v(vout)=vtrip cross=1

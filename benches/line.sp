@@ -12,8 +12,11 @@ resr cesr 0 10m
 iload vout 0 {iload}
 
 .control
-save v(vout) v(xdut.xcore.xea.ssn) v(xdut.xcore.xea.rst)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(xdut.xcore.xea.ssn) v(xdut.xcore.xea.rst) v(vin)
 tran 20n 420u
+wrdata line.dat v(vin) v(vout)
 meas tran vout_before find v(vout) at=20u
 meas tran vout_high max v(vout) from=20u to=420u
 meas tran vout_low min v(vout) from=20u to=420u

@@ -176,6 +176,11 @@ def measure_stab(frequency, tv, ti):
     """Unity-gain frequency, phase margin and gain margin of the loop at its worst crossover."""
     with np.errstate(all="ignore"):
         gain = loop_gain(tv, ti)
+    return loop_margins(frequency, gain)
+
+
+def loop_margins(frequency, gain):
+    """Unity-gain frequency, phase margin and gain margin of a loop gain at its worst crossover."""
     found, logf, magnitude, phase = _crossovers(frequency, gain)
 
     # worst crossover

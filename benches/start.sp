@@ -25,6 +25,7 @@ print vfinal_v
 tran 0.1u 400u
 let vfinal = 0*time + op1.vfinal_v
 wrdata start.dat v(vout) vfinal v(vin)
+wrdata start_supply.dat i(vsup)
 
 * peak input current, for the datasheet's inrush figure
 meas tran isup_low min i(vsup) from=0 to=400u
