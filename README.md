@@ -28,7 +28,7 @@ on the pass device's gate, moves the compensation zero with the load-dependent o
 ## Results
 
 Every figure is the worst over the conditions of its row, from the sign-off run
-`signoff run signoff/swaytrack.toml` on commit e1aa295 in a fresh clone. The EA, the buffer and the
+`signoff run signoff/swaytrack.toml` on commit 2ae1320. The EA, the buffer and the
 tracking network are simulated from their extracted layouts ("extracted" below); the bias, the pass
 device and the divider are not drawn and are simulated from their schematics with junction areas and
 estimated wire loads between the blocks. The mismatch rows use 30 fixed-seed samples at each
@@ -52,11 +52,11 @@ corner, the others none.
 | `startup_settle` to within 3 % | ≤ 200 µs | 152.8 µs | slow, 36 Ω | extracted | met |
 | `startup_overshoot` | ≤ 5 % | 0.0097 % | fast, no load | extracted | met |
 | `bias_startup` bias 200 µs after the ramp | ≥ 0.5 µA | 1.42 µA | slow | extracted | met |
-| `model_agreement` PSRR at 10 kHz | ≤ 3 dB | none | | | pending, no model yet |
+| `model_agreement` model against transistors, PSRR at 10 kHz, 10 mA, 3.3 V | ≤ 3 dB | 0.30 dB | fast | model and extracted | met |
 | `restart_settle` (own) after a 100 µs drop-out | ≤ 200 µs | 153.9 µs | slow, 36 Ω | extracted | met |
 | `restart_overshoot` (own) | ≤ 5 % | 0.011 % | fast, no load | extracted | met |
 | `pm_hot_low_supply` (own) ff, 85 °C, 2.7 V | ≥ 45° | 54.5° | 30 µA, 10 mΩ | extracted | met |
-| `pm_cold_high_supply` (own) ss, −40 °C, 5.5 V | ≥ 45° | 42.1° | 30 µA, 10 mΩ | extracted | missed, pending |
+| `pm_cold_high_supply` (own) ss, −40 °C, 5.5 V | ≥ 45° | 42.1° | 30 µA, 10 mΩ | extracted | missed, pending, three attempts recorded |
 | `line_deviation` (own) 2.7 to 5.5 V step and back | ≤ 120 mV | 11.9 mV | fast, 1 µs, 50 mA | extracted | met |
 | `line_softstart` (own) soft-start node drop | ≤ 10 mV | 3.24 mV | fast, 100 ns, 50 mA | extracted | met |
 | `psrr_1k_mismatch` (own) every sample | ≥ 55 dB | 57.97 dB | fast, 10 mΩ | extracted | met |
@@ -64,15 +64,49 @@ corner, the others none.
 | `startup_settle_mismatch` (own) every sample | ≤ 200 µs | 153.8 µs | slow, 36 Ω | extracted | met |
 | `startup_overshoot_mismatch` (own) every sample | ≤ 5 % | 0.016 % | fast, no load | extracted | met |
 | `bias_startup_mismatch` (own) every sample | ≥ 0.5 µA | 0.925 µA | slow | extracted | met |
+| `model_psrr_1k` (own) model PSRR at 1 kHz, 10 mA, 3.3 V | ≥ 55 dB | 65.76 dB | slow | model | met |
+| output noise, 10 Hz to 100 kHz, 10 mA, 3.3 V (no row) | none | 46.1 µV rms | fast | extracted | printed |
+| output noise, the same from the model (no row) | none | 45.8 µV rms | fast | model | printed |
 
 The tt, slow and fast corners are tt at 3.3 V and 27 °C, ss with high resistors and capacitors at
 2.7 V and −40 °C, and ff with low resistors and capacitors at 5.5 V and 85 °C. The `drop` bench sets
 its own supply and temperature, as the definition of dropout requires. The `start` bench also prints
 the peak supply current during the 10 µs ramp for the datasheet, at most 436 mA (fast, 36 Ω).
 
-The run ended SIGNOFF OPEN with `model_agreement` and `pm_cold_high_supply` open. The planted fault
-`tests/faults/mz_gate_at_source.patch` (Mz's gate tied to its source in the schematic and the layout)
-is caught by `pm`. A clean clone ran `.ci/run` with an empty HOME in 9 min 28 s on 8 cores.
+The run ended SIGNOFF OPEN with `pm_cold_high_supply` open, the one row that is missed. Its three
+attempts are recorded in `doc/notes/attempts/` and named by the row's `out_of_reach` key. The two
+noise lines come from the `model` bench and are not held to a limit. The planted circuit faults are
+caught: `tests/faults/mz_gate_at_source.patch` (Mz's gate tied to its source in the schematic and the
+layout) by `pm`, and `tests/faults/bias_resistor_decimal.patch` (the bias resistor at l = 305 in place
+of 30.5) by `model_psrr_1k`.
+
+## Model
+
+`model/swaytrack_model.py` is a small-signal model of the regulator. It runs as the `model` command
+bench of `signoff/swaytrack.toml`: its decks in `model/` simulate each block at the corner through
+the sign-off header and netlist (the drawn blocks extracted), and from the blocks' parameters it
+solves the node equations for the loop gain, PSRR and output noise, and adds up the static error. In
+the same run it simulates the whole regulator's PSRR at 10 kHz, 10 mA and 3.3 V and prints
+`psrr_err_db`, the difference from its own. The datasheet describes it in full. Its equations, noise
+integration, margins and inputs are tested in `tests/test_model.py`.
+
+| corner | model PSRR at 10 kHz | transistors | difference | model noise | transistor noise |
+|---|---|---|---|---|---|
+| tt | 50.76 dB | 51.00 dB | 0.24 dB | 42.3 µV rms | 42.6 µV rms |
+| slow | 50.86 dB | 51.05 dB | 0.18 dB | 37.9 µV rms | 38.1 µV rms |
+| fast | 50.76 dB | 51.06 dB | 0.30 dB | 45.8 µV rms | 46.1 µV rms |
+
+The figures are from the run of commit 2ae1320 above, at 10 mA and 3.3 V, noise from 10 Hz to
+100 kHz. `make model` runs the model bench at the three corners and prints its sweeps over load and
+frequency, which are recorded in the datasheet.
+
+## Datasheet
+
+`doc/datasheet.rst` is the reference manual: ports, operating conditions, the electrical
+characteristics over corners and mismatch with the source and run of every figure, the curves, the
+model, the layout and the porting notes from the original 5 V BCD design. `make plots` draws its
+PNG curves in `doc/` from `signoff sim` runs (`doc/plot_curves.py`, which needs matplotlib) and the
+layout pictures (`doc/plot_layout.py`, which needs the KLayout Python module in `PYTHON_EXE`).
 
 ## Layout
 
@@ -80,7 +114,8 @@ The EA, the buffer and the tracking network are drawn by the Magic Tcl scripts i
 kit's device generators, and `make layout` builds them into `build/layout/`. Each has its own
 sign-off configuration of kind `analog` (`signoff/swaytrack_ea.toml`, `swaytrack_buf.toml`,
 `swaytrack_trk.toml`) with DRC in KLayout and Magic, LVS, extraction and one bench of the block loaded
-by its next stage. All three ended SIGNOFF PASS in the run above.
+by its next stage. All three ended SIGNOFF PASS in `.ci/run` on commit 111da73 in a fresh clone, and none of
+the three has changed since.
 
 | cell | size | area | block row | figure (extracted) |
 |---|---|---|---|---|
@@ -112,7 +147,7 @@ make test    # measurement tests, the pending list, the layout, then signoff run
 ```
 
 The project needs ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
-numpy and pytest, GNU make and patch, and `signoff`, the sign-off command. The last line of
+numpy and pytest (and matplotlib for `make plots`), GNU make and patch, and `signoff`, the sign-off command. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list. `.ci/run` installs what is missing and runs `make test`.
 
