@@ -1,5 +1,3 @@
-"""Draw the datasheet's curves from the bench runs that `signoff sim` leaves under its --out folder."""
-
 import argparse
 import math
 import re

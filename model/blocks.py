@@ -83,15 +83,24 @@ def run_deck(name, workdir, header, netlist, values=None, rows=()):
 
 def echoed(log, block, name):
     """The value that a deck echoed as 'BLOCK NAME = value'."""
-    found = re.findall(rf"^{block} {name} = (\S+)\s*$", log, re.MULTILINE)
+    return _single(log, rf"{block} {name} = ", f"{block} {name}")
+
+
+def printed(log, name):
+    """The value of a deck's 'NAME = value' measure line."""
+    return _single(log, rf"{name}\s*=\s*", name)
+
+
+def _single(log, prefix, label):
+    found = re.findall(rf"^{prefix}(\S+)\s*$", log, re.MULTILINE)
     if len(found) != 1:
-        raise ModelError(f"'{block} {name}' printed {len(found)} times, expected once")
+        raise ModelError(f"'{label}' printed {len(found)} times, expected once")
     try:
         value = float(found[0])
     except ValueError:
-        raise ModelError(f"'{block} {name}' is not a number: {found[0]}") from None
+        raise ModelError(f"'{label}' is not a number: {found[0]}") from None
     if not math.isfinite(value):
-        raise ModelError(f"'{block} {name}' is not finite")
+        raise ModelError(f"'{label}' is not finite")
     return value
 
 
@@ -117,12 +126,17 @@ def _read(path, header):
         raise ModelError(str(error)) from None
 
 
-def at(frequency, values, point):
-    """Value at a frequency of the grid."""
+def grid_index(frequency, point):
+    """Index of a frequency on the simulated grid."""
     index = int(np.argmin(np.abs(np.log(frequency / point))))
     if abs(frequency[index] / point - 1) > 1e-6:
         raise ModelError(f"{point:g} Hz is not on the simulated grid")
-    return values[index]
+    return index
+
+
+def at(frequency, values, point):
+    """Value at a frequency of the grid."""
+    return values[grid_index(frequency, point)]
 
 
 # parameters
@@ -200,7 +214,7 @@ def characterise(workdir, header, netlist):
     """Simulate every block at the corner in the header; return the parameters and noise."""
     workdir = Path(workdir)
 
-    # divider and noise share a deck, so the divider comes first
+    # the pass device carries the divider's nominal 3 uA beside the load
     divider_current = 1.8 / 600e3
     pass_rows = [{"current": load + divider_current} for load in LOADS]
     log = run_deck("pass", workdir, header, netlist, rows=pass_rows)
@@ -328,7 +342,7 @@ def characterise(workdir, header, netlist):
     }
 
     log = run_deck("regulator", workdir, header, netlist, {"root": str(ROOT)})
-    circuit_psrr_10k = float(re.search(r"^circuit_psrr_10k_db\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+    circuit_psrr_10k = printed(log, "circuit_psrr_10k_db")
     circuit_noise_frequency, circuit_noise = density(workdir / "regulator_noise.dat", "circuit")
 
     return {

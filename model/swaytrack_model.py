@@ -193,10 +193,7 @@ def output_noise(parts, load_index):
     for f, ea_bias, soft_start, divider_noise in zip(
         noise["frequency"], noise["ea_bias"], noise["soft_start"], noise["divider"]
     ):
-        k = int(np.argmin(np.abs(np.log(grid / f))))
-        if abs(grid[k] / f - 1) > 1e-6:
-            raise ModelError(f"noise point {f:g} Hz is not on the simulated grid")
-        op = operating(parts, load_index, k)
+        op = operating(parts, load_index, blocks.grid_index(grid, f))
         from_input = abs(solve(f, op, ea_noise=1.0)["vout"])
         from_fb = abs(solve(f, op, fb_noise=1.0)["vout"])
         current = divider_noise / r_parallel
@@ -380,7 +377,7 @@ def main():
     figures = {}
 
     # supply rejection against the transistors
-    model_10k = psrr_db(AGREEMENT_POINT, operating(parts, balance, int(np.argmin(np.abs(grid - AGREEMENT_POINT)))))
+    model_10k = psrr_db(AGREEMENT_POINT, operating(parts, balance, blocks.grid_index(grid, AGREEMENT_POINT)))
     figures["psrr_10k_db"] = model_10k
     figures["circuit_psrr_10k_db"] = parts["circuit_psrr_10k_db"]
     figures["psrr_err_db"] = agreement(model_10k, parts["circuit_psrr_10k_db"])

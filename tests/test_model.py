@@ -254,3 +254,10 @@ def test_value_at_a_grid_point_only():
     assert blocks.at(frequency, values, 1e3) == 30
     with pytest.raises(blocks.ModelError):
         blocks.at(frequency, values, 1.5e3)
+
+
+def test_printed_measure_line():
+    assert blocks.printed("circuit_psrr_10k_db =  5.099959e+01\n", "circuit_psrr_10k_db") == pytest.approx(50.99959)
+    for log in ("", "circuit_psrr_10k_db = failed\n", "circuit_psrr_10k_db = 1\ncircuit_psrr_10k_db = 2\n"):
+        with pytest.raises(blocks.ModelError):
+            blocks.printed(log, "circuit_psrr_10k_db")
