@@ -15,6 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import COLUMNS, MeasureError, loop_gain, read_table  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+from blocks import ModelError  # noqa: E402
+from tables import columns  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "swaytrack.toml"
 
@@ -211,24 +214,12 @@ def model_file(root, corner, name):
 
 
 def read_columns(path, names):
-    """Named columns of a whitespace table with a header row."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise PlotError(f"{path} is empty")
-    header = lines[0]
-    missing = [name for name in names if name not in header]
+    """Named columns of a data file that the model bench wrote."""
+    table = columns(path)
+    missing = [name for name in names if name not in table]
     if missing:
         raise PlotError(f"{path} has no column {', '.join(missing)}")
-    try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise PlotError(f"{path} holds a row that is not numbers") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(header):
-        raise PlotError(f"{path} has rows of the wrong length or fewer than two")
-    return [table[:, header.index(name)] for name in names]
+    return [table[name] for name in names]
 
 
 def plot_psrr(root, doc, corners):
@@ -354,7 +345,7 @@ def main(argv=None):
         plot_startup(runs, args.doc)
         plot_line_step(runs, args.doc)
         plot_dropout(runs, args.doc)
-    except (PlotError, MeasureError) as error:
+    except (PlotError, MeasureError, ModelError) as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,7 +19,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 REPEAT_START = "* for each load\n"
 REPEAT_END = "* end\n"
 
-# loads of the characterisation, and the pass current that carries each with the divider's
+# loads of the characterisation
 LOADS = (10e-6, 30e-6, 100e-6, 300e-6, 1e-3, 3e-3, 10e-3, 30e-3, 50e-3)
 BALANCE_LOAD = 10e-3
 

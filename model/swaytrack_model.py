@@ -98,11 +98,10 @@ def solve(frequency, op, vin=0.0, test=None, ea_noise=0.0, fb_noise=0.0):
     rhs["fb"] += fb_noise
 
     # eao and eax: amplifier, Cc and its copy, the buffer's input, wires
-    amplifier_input = "fb" if test is None else None
     for port, node in enumerate(("eao", "eax")):
         add(node, "eao", y_ea[port, 0])
         add(node, "eax", y_ea[port, 1])
-        if amplifier_input:
+        if test is None:
             add(node, "fb", -drive_fb[port])
         else:
             rhs[node] += drive_fb[port] * test
@@ -290,8 +289,7 @@ def static_error(parts, header):
     # line: the model's supply gain at its lowest frequency
     line_gain = abs(solve(grid[0], operating(parts, balance, 0), vin=1.0)["vout"])
 
-    # mismatch
-    # the input pair's transconductance to eao, with eax left to the mirror
+    # mismatch, with the input pair's transconductance to eao and eax left to the mirror
     amplifier = parts["amplifiers"][balance]
     gm_input = abs(amplifier.fb[0, 0] / amplifier.z[0, 0, 0])
     coefficients = kit_mismatch(header)
@@ -347,16 +345,14 @@ def agreement(model_db, circuit_db):
     return abs(model_db - circuit_db)
 
 
-def write_curves(workdir, parts):
-    grid = parts["grid"]
+def write_curves(workdir, grid, rejections, loops):
     header = "frequency " + " ".join(f"psrr_{load:g}" for load in LOADS)
-    table = [grid] + [sweep(parts, k, psrr_db) for k in range(len(LOADS))]
+    table = [grid] + rejections
     np.savetxt(workdir / "model_psrr.dat", np.column_stack(table), header=header, comments="", fmt="%.6e")
 
     columns = [grid]
     names = ["frequency"]
-    for k, load in enumerate(LOADS):
-        gain = sweep(parts, k, loop_gain)
+    for load, gain in zip(LOADS, loops):
         columns += [20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain)))]
         names += [f"gain_db_{load:g}", f"phase_deg_{load:g}"]
     np.savetxt(workdir / "model_loop.dat", np.column_stack(columns), header=" ".join(names), comments="", fmt="%.6e")
@@ -374,26 +370,24 @@ def main():
     parts = blocks.characterise(workdir, header, os.environ["SIGNOFF_NETLIST"])
     balance = LOADS.index(AGREEMENT_LOAD)
     grid = parts["grid"]
+    rejections = [sweep(parts, k, psrr_db) for k in range(len(LOADS))]
+    loops = [sweep(parts, k, loop_gain) for k in range(len(LOADS))]
     figures = {}
 
     # supply rejection against the transistors
-    model_10k = psrr_db(AGREEMENT_POINT, operating(parts, balance, blocks.grid_index(grid, AGREEMENT_POINT)))
+    rejection = rejections[balance]
+    model_10k = blocks.at(grid, rejection, AGREEMENT_POINT)
     figures["psrr_10k_db"] = model_10k
     figures["circuit_psrr_10k_db"] = parts["circuit_psrr_10k_db"]
     figures["psrr_err_db"] = agreement(model_10k, parts["circuit_psrr_10k_db"])
-    rejection = sweep(parts, balance, psrr_db)
     figures["psrr_1k_db"] = blocks.at(grid, rejection, 1e3)
     figures["psrr_100k_db"] = blocks.at(grid, rejection, 100e3)
 
     # loop
-    for load in (10e-6, 1e-3, 10e-3, 50e-3):
-        gain = sweep(parts, LOADS.index(load), loop_gain)
-        margins, _ = blocks.measure.loop_margins(grid, gain)
-        figures[f"pm_{PM_NAMES[load]}_deg"] = margins["pm_deg"]
-    dips = []
-    for load in DIP_LOADS:
-        gain = sweep(parts, LOADS.index(load), loop_gain)
-        dips.append(phase_dip(grid, gain))
+    for load, name in PM_NAMES.items():
+        margins, _ = blocks.measure.loop_margins(grid, loops[LOADS.index(load)])
+        figures[f"pm_{name}_deg"] = margins["pm_deg"]
+    dips = [phase_dip(grid, loops[LOADS.index(load)]) for load in DIP_LOADS]
     figures["dip_phase_deg"], figures["dip_hz"] = deepest(dips)
 
     # noise
@@ -435,7 +429,7 @@ def main():
     figures["cc_pf"] = tracking.c_c * 1e12
     figures["cf_pf"] = tracking.c_f * 1e12
 
-    write_curves(workdir, parts)
+    write_curves(workdir, grid, rejections, loops)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")
