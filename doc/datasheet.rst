@@ -836,7 +836,9 @@ Layout
 
 The EA, the buffer and the tracking network are drawn by the Magic scripts in ``layout/`` from the
 kit's device generators. The bias, the pass device and the divider are not drawn yet, and neither is
-the top level.
+the top level. The areas are the ``area_um2`` figures of each block's own sign-off configuration in
+``.ci/run`` on commit 93540d9 (a fresh clone), where DRC and LVS pass and the extracted netlists feed
+every simulation above.
 
 .. list-table::
    :header-rows: 1

@@ -78,7 +78,8 @@ attempts are recorded in `doc/notes/attempts/` and named by the row's `out_of_re
 noise lines come from the `model` bench and are not held to a limit. The planted circuit faults are
 caught: `tests/faults/mz_gate_at_source.patch` (Mz's gate tied to its source in the schematic and the
 layout) by `pm`, and `tests/faults/bias_resistor_decimal.patch` (the bias resistor at l = 305 in place
-of 30.5) by `model_psrr_1k`.
+of 30.5) by `model_psrr_1k`. A fresh clone of commit 93540d9 ran `.ci/run` with an empty HOME in
+10 min 43 s on 8 cores, with the same verdicts.
 
 ## Model
 
