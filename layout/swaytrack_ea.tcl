@@ -170,6 +170,8 @@ cellname delete (UNNAMED)
 proc pitch {l1 l2} { return [expr {$l1 / 2.0 + 2.4 + $l2 / 2.0}] }
 # pmos cells share their guard rings
 proc ppitch {l1 l2} { return [expr {$l1 / 2.0 + 1.63 + $l2 / 2.0}] }
+# pmos cells in wells of different nets keep their n-wells 2 um apart (nwell.8)
+proc wpitch {l1 l2} { return [expr {$l1 / 2.0 + 4.58 + $l2 / 2.0}] }
 
 # row a: nmos sinks, mirror and clamps
 # tail 3 x 8/4, reset sink 48/4 as six 8/4 units, bleed 0.8/4 under 0.8/1, mirror 16/4 and
@@ -319,26 +321,39 @@ foreach {name gnet dnet flip} {
 set xb_end [expr {$x - [pitch 2 2] + 2.14}]
 
 # folding sources 28/4 and pmos cascodes 28/1, each as halves of 14 in abba order
+# the cascodes sit in wells of their own on f1, f2 and f1 again, the sources in one well on vin
+# the gap is 1 um over the minimum, so that the drain run of mc1b clears the clamps of row a
 set yc [expr {$yband + 8.485}]
-set x [expr {$xb_end + 3.0 + 3.29}]
-set rowc {}
-foreach {name l flip} {
-    mf1a 4 0  mf2a 4 0  mf2b 4 1  mf1b 4 1
-    mc1a 1 0  mc2a 1 0  mc2b 1 1  mc1b 1 1
+set x [expr {$xb_end + 4.0 + 3.29}]
+set wells {}
+set wprev ""
+foreach {name l flip well} {
+    mf1a 4 0 vin  mf2a 4 0 vin  mf2b 4 1 vin  mf1b 4 1 vin
+    mc1a 1 0 f1  mc2a 1 0 f2  mc2b 1 1 f2  mc1b 1 1 f1
 } {
-    if {[info exists lprev]} { set x [expr {$x + [ppitch $lprev $l]}] }
+    if {$well eq $wprev} {
+        set x [expr {$x + [ppitch $lprev $l]}]
+        lset wells end [concat [lindex $wells end] $name]
+    } else {
+        if {$wprev ne ""} { set x [expr {$x + [wpitch $lprev $l]}] }
+        lappend wells [list $name]
+    }
     set dev($name) [mos p 14 $l $x $yc $flip]
     set lprev $l
-    lappend rowc $name
+    set wprev $well
 }
 unset lprev
 
-# vin rail over the top ring
+# metal1 over the top ring of every well, tapped at each device
 set vrail [dict get $dev(mf1a) rtop]
-rect metal1 [expr {[dict get $dev(mf1a) x] - 2.815}] [expr {$vrail - 0.2}] \
-    [dict get $dev(mc1b) edge] [expr {$vrail + 0.2}]
-foreach name $rowc {
-    mcon [expr {[dict get $dev($name) x] + 0.6}] $vrail
+foreach group $wells {
+    set first $dev([lindex $group 0])
+    set last $dev([lindex $group end])
+    set left [expr {[dict get $first x] - ([dict get $first edge] - [dict get $first x])}]
+    rect metal1 $left [expr {$vrail - 0.2}] [dict get $last edge] [expr {$vrail + 0.2}]
+    foreach name $group {
+        mcon [expr {[dict get $dev($name) x] + 0.6}] $vrail
+    }
 }
 
 foreach {name fold} {mf1a f1 mf2a f2 mf2b f2 mf1b f1} {
@@ -350,10 +365,12 @@ foreach {name fold} {mf1a f1 mf2a f2 mf2b f2 mf1b f1} {
     lassign [strip_pin $dev($name) d up] x y
     hook high $fold $x $y
 }
+# each cascode's source run also takes its well ring
 foreach {name fold out} {
     mc1a f1 eax  mc2a f2 eao  mc2b f2 eao  mc1b f1 eax
 } {
     lassign [strip_pin $dev($name) s up] x y
+    via1 $x $vrail
     hook high $fold $x $y
     lassign [gate_pin $dev($name) down] x y
     hook low pc $x $y

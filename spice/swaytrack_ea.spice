@@ -41,9 +41,13 @@ XM2 f2 fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=121 
 XMF1 f1 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 ad=8.1 as=8.1 pd=57 ps=57
 XMF2 f2 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 ad=8.1 as=8.1 pd=57 ps=57
 
-* pmos cascodes
-XMC1 eax pc f1 vin sky130_fd_pr__pfet_g5v0d10v5 w=28 l=1 ad=8.1 as=8.1 pd=57 ps=57
-XMC2 eao pc f2 vin sky130_fd_pr__pfet_g5v0d10v5 w=28 l=1 ad=8.1 as=8.1 pd=57 ps=57
+* pmos cascodes, each in its own n-well on its source
+* Near 4 V across a cascode its impact ionization current rises steeply with the drain voltage.
+* With the well on vin that current reached eao from vin past the cascode, and cut the gain to
+* 67.5 dB at sf, high passives, 5.5 V, 85 C. With the well on the source it is drawn through the
+* folding node, where the cascode holds it like its own channel current.
+XMC1 eax pc f1 f1 sky130_fd_pr__pfet_g5v0d10v5 w=28 l=1 ad=8.1 as=8.1 pd=57 ps=57 ; pc replica density, the body tie adds 0.1 V to the source's vds
+XMC2 eao pc f2 f2 sky130_fd_pr__pfet_g5v0d10v5 w=28 l=1 ad=8.1 as=8.1 pd=57 ps=57
 
 * wide-swing nmos cascode mirror, 4 uA a side at unit density
 XMK1 eax nc m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
