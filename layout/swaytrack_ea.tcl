@@ -22,6 +22,7 @@ set cuts {}
 proc via1 {x y} { lappend ::cuts [list via1 $x $y] }
 proc via2 {x y} { lappend ::cuts [list via2 $x $y] }
 proc via3 {x y} { lappend ::cuts [list via3 $x $y] }
+proc via4 {x y} { lappend ::cuts [list via4 $x $y] }
 proc mcon {x y} { lappend ::cuts [list mcon $x $y] }
 
 proc paint_cuts {} {
@@ -32,6 +33,7 @@ proc paint_cuts {} {
             via1 { square metal1 $x $y 0.22; square metal2 $x $y 0.22 }
             via2 { square metal2 $x $y 0.25; square metal3 $x $y 0.25 }
             via3 { square metal3 $x $y 0.3; square metal4 $x $y 0.3 }
+            via4 { square metal4 $x $y 0.6; square metal5 $x $y 0.8 }
         }
     }
     foreach cut $::cuts {
@@ -41,6 +43,7 @@ proc paint_cuts {} {
             via1 { square via1 $x $y 0.13 }
             via2 { square via2 $x $y 0.16 }
             via3 { square via3 $x $y 0.2 }
+            via4 { square via4 $x $y 0.6 }
         }
     }
 }
@@ -455,22 +458,58 @@ hook high vss $xcorridor $track(low,vss)
 via2 $xcorridor $track(low,vss)
 lappend reach(low,vss) $xcorridor
 
-# soft-start capacitor, 20 pF as a 4 x 4 array of 25 x 25 um units, top plate ssn
-set cs [makecell cap_mim_m3_1 w 25 l 25 nx 4 ny 4 bconnect 0]
+# soft-start capacitor, 20 pF as four columns of m3_1 under m3_2, with vss on metal3 and metal5
+# and ssn on the metal4 between them
+# the upper plate is 2.4 um narrower, so that its metal4 plate and contact keep 0.4 um (met4.5b)
+# from the metal4 tap of the lower plate, and the lower top-plate contact is cut back to lie
+# inside the upper plate (cap2m.8)
+set width_low 31.6
+set width_high [expr {$width_low - 2.4}]
+set length 41.1
+set pitch_cap [expr {$width_low + 3.06}]
+set cs_low [makecell cap_mim_m3_1 w $width_low l $length nx 1 ny 1 ccov +90]
+set cs_high [makecell cap_mim_m3_2 w $width_high l $length nx 1 ny 1]
+set low_left [expr {[lindex $bbox($cs_low) 0] / 200.0 + 0.2}]
+set high_left [expr {[lindex $bbox($cs_high) 0] / 200.0 + 0.4}]
 set plate_bot [expr {$track(high,vss) + 1.5}]
-set xm 55.52
-set ym [expr {$plate_bot + 52.6}]
-place $cs $xm $ym
+set cap_bot [expr {$plate_bot + 0.2}]
+set cap_top [expr {$cap_bot + $length}]
+set ym [expr {$cap_bot + $length / 2.0}]
+set columns {}
+for {set i 0} {$i < 4} {incr i} {
+    set left [expr {0.25 + $i * $pitch_cap}]
+    place $cs_low [expr {$left - $low_left}] $ym
+    place $cs_high [expr {$left - $high_left}] $ym
+    lappend columns $left
+}
+set first [lindex $columns 0]
+set last [lindex $columns end]
+set cap_roof [expr {$cap_top + 3.7}]
 
-# bottom plates joined on metal3 down to the vss track
-rect metal3 [expr {$xm - 55.52}] [expr {$track(high,vss) - 0.25}] [expr {$xm + 55.52}] [expr {$ym + 52.6}]
+# lower plates joined on metal3 down to the vss track
+rect metal3 [expr {$first - 0.2}] [expr {$track(high,vss) - 0.25}] [expr {$last + $width_low + 1.66}] $cap_roof
 
-# top plates joined below the array, then down to the ssn track
-rect metal4 [expr {$xm - 43.08}] [expr {$plate_bot - 0.9}] [expr {$xm + 41.62}] [expr {$plate_bot - 0.3}]
+# middle plates joined below the array, clear of the metal4 taps of the lower plates, then down
+# to the ssn track
+rect metal4 [expr {$first - 0.4}] [expr {$plate_bot - 0.9}] [expr {$last + $width_high + 3.09}] [expr {$plate_bot - 0.3}]
+foreach left $columns {
+    rect metal4 [expr {$left - 0.4}] [expr {$plate_bot - 0.9}] [expr {$left + $width_high + 3.09}] [expr {$cap_bot - 0.3}]
+}
 set x [expr {$xcorridor + 1.5}]
 rect metal4 [expr {$x - 0.5}] [expr {$track(low,ssn) - 0.5}] [expr {$x + 0.5}] [expr {$plate_bot - 0.3}]
 via3 $x $track(low,ssn)
 lappend reach(low,ssn) $x
+
+# upper plates joined on metal5 above the array and dropped to the lower plates at each column
+set bar [expr {$cap_top + 2.9}]
+rect metal5 [expr {$first + 0.08}] [expr {$bar - 0.8}] [expr {$last + $width_high - 0.08}] $cap_roof
+foreach left $columns {
+    rect metal5 [expr {$left + 0.08}] [expr {$cap_top - 1.0}] [expr {$left + $width_high - 0.08}] $cap_roof
+    set x [expr {$left + $width_high / 2.0}]
+    rect metal4 [expr {$x - 0.6}] [expr {$bar - 0.6}] [expr {$x + 1.6}] [expr {$bar + 0.6}]
+    via4 $x $bar
+    via3 [expr {$x + 1.3}] $bar
+}
 
 # wiring
 run_hooks

@@ -4,10 +4,12 @@
 XRS1 vref ss1 vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRS2 ss1 ss2 vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRS3 ss2 ssn vss sky130_fd_pr__res_high_po w=0.35 l=500
-XCS1 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCS2 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCS3 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCS4 ssn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* m3_1 under m3_2 with vss on the outer plates (metal3 and metal5), so ssn on the metal4
+* between them faces no substrate
+XCS1 ssn vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=41.1
+XCS2 ssn vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=41.1
+XCS3 vss ssn sky130_fd_pr__cap_mim_m3_2 w=58.4 l=41.1
+XCS4 vss ssn sky130_fd_pr__cap_mim_m3_2 w=58.4 l=41.1
 
 * soft-start reset
 * rst follows a vin rise through XCR and is held up by a weak always-on pmos string until a unit
