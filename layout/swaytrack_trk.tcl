@@ -28,6 +28,11 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+proc via4 {x y} {
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
 # metal1 riser from a point up or down to a level, with a via1 pad there
 proc riser {x y0 level width} {
     set half [expr {$width / 2.0}]
@@ -44,17 +49,16 @@ proc bar {x1 x2 level} {
     rect metal2 [expr {$x1 - 0.16}] [expr {$level - 0.16}] [expr {$x2 + 0.16}] [expr {$level + 0.16}]
 }
 
-# resistor array, 88 segments of 100 um, centred 10 pitches left of the origin
+# resistor array, 120 segments of 100 um, centred on the origin
 set pitch 0.83
-set segments 88
+set segments 120
 set head 52.05
-set x_array [expr {-10 * $pitch}]
 proc segment_x {k} {
-    global pitch segments x_array
-    expr {$x_array + ($k - ($segments - 1) / 2.0) * $pitch}
+    global pitch segments
+    expr {($k - ($segments - 1) / 2.0) * $pitch}
 }
 
-# jumper levels above and below the heads
+# jumper levels next to the heads, net levels beyond them
 set top_a 52.6
 set top_b 53.3
 set bottom_a -52.6
@@ -62,17 +66,23 @@ set bottom_b -53.3
 set level_z 54.0
 set level_zr 54.7
 set level_vinf 55.4
-set level_zmr 56.1
-set level_zm 56.8
+set level_pg 56.1
+set level_vout 71.5
+set level_gz -54.0
+set level_vinf_low -54.7
+set level_zm -55.4
+set level_zmr -56.1
+set level_inner {-58.2 -57.5 -56.8}
 
-# one chain of segments in series, first and last end on top
-proc chain {positions top bottom} {
+# one chain of segments in series, starting at the top or at the bottom
+proc chain {positions top bottom {start top}} {
     global head
+    set flip [expr {$start eq "top" ? 0 : 1}]
     set count [llength $positions]
     for {set i 0} {$i < $count - 1} {incr i} {
         set xa [segment_x [lindex $positions $i]]
         set xb [segment_x [lindex $positions [expr {$i + 1}]]]
-        if {$i % 2 == 0} {
+        if {($i + $flip) % 2 == 0} {
             riser $xa -$head $bottom 0.25
             riser $xb -$head $bottom 0.25
             bar $xa $xb $bottom
@@ -92,35 +102,40 @@ proc positions {first count {step 2}} {
     return $list
 }
 
-# supply filter, 20 segments or 2000 um on 0 to 19
-# r_fix and its copy, 30 segments or 3000 um each, interleaved on 20 to 79
-# r_s and its copy, 4 segments or 400 um each, interleaved on 80 to 87
+# gate divider on 0 to 49, rg1 on 25 in the middle of rg2's 49 segments
+# supply filter, 4 segments on 50 to 53
+# r_fix and its copy, 30 segments each, interleaved on 54 to 113
+# r_s and its copy, 3 segments each, interleaved on 114 to 119, from the mos below to the top
 set resistors [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l 100 nx $segments guard 1]
-place $resistors $x_array 0
+place $resistors 0 0
 
-set filter [positions 0 20 1]
-set fix [positions 20 30]
-set fix_copy [positions 21 30]
-set series [positions 80 4]
-set series_copy [positions 81 4]
-chain $filter $top_a $bottom_a
-chain $fix $top_a $bottom_a
-chain $series $top_a $bottom_a
-chain $fix_copy $top_b $bottom_b
-chain $series_copy $top_b $bottom_b
-
-# chain ends to their nets, vin on top_b where no copy chain runs
+chain [positions 24 25 -1] $top_a $bottom_a bottom
+chain [positions 26 24 1] $top_a $bottom_a
 riser [segment_x 0] $head $top_b 0.25
-riser [segment_x 19] $head $level_vinf 0.25
-riser [segment_x 20] $head $level_vinf 0.25
-riser [segment_x 21] $head $level_vinf 0.25
-riser [segment_x 78] $head $level_z 0.25
-riser [segment_x 86] $head $level_z 0.25
-riser [segment_x 79] $head $level_zr 0.25
-riser [segment_x 87] $head $level_zr 0.25
-riser [segment_x 80] $head $level_zm 0.25
-riser [segment_x 81] $head $level_zmr 0.25
+riser [segment_x 26] $head $top_b 0.25
+bar [segment_x 0] [segment_x 26] $top_b
+chain [positions 50 4 1] $top_a $bottom_a
+chain [positions 54 30] $top_a $bottom_a
+chain [positions 55 30] $top_b $bottom_b
+chain [positions 114 3] $top_a $bottom_a bottom
+chain [positions 115 3] $top_b $bottom_b bottom
+
+# chain ends to their nets
+riser [segment_x 24] -$head $level_gz 0.25
+riser [segment_x 25] -$head $level_gz 0.25
+riser [segment_x 25] $head $level_pg 0.25
+riser [segment_x 49] $head $level_vout 0.25
+riser [segment_x 50] $head $top_b 0.25
+foreach k {53 54 55} {
+    riser [segment_x $k] $head $level_vinf 0.25
+}
+riser [segment_x 112] $head $level_z 0.25
+riser [segment_x 118] $head $level_z 0.25
+riser [segment_x 113] $head $level_zr 0.25
+riser [segment_x 119] $head $level_zr 0.25
+riser [segment_x 114] -$head $level_zm 0.25
+riser [segment_x 115] -$head $level_zmr 0.25
 
 # substrate ring of the array is vss
 set ring_left [expr {[segment_x 0] - 0.74}]
@@ -130,139 +145,184 @@ foreach x [list $ring_left $ring_right] {
     rect viali [expr {$x - 0.085}] -50.0 [expr {$x + 0.085}] 50.0
 }
 
-# mz and its copy, 20 fingers of 12.5 um each, mirrored copies side by side with their wells abutted
-# the wells meet between segments 80 and 81, because their risers climb past vinf to zm and zmr
-# and would cross the source risers anywhere else
+# mz and its replica below the array, eight cells of 4 fingers in one row with their wells abutted
+# stages alternate main and replica, in the same orientation, so that each stage pair matches
 set mos [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
-    w 12.5 l 1 nf 20 topc 1 botc 0 guard 1]
-set x_well [expr {([segment_x 80] + [segment_x 81]) / 2.0}]
-set x_mz [expr {$x_well - 14.045}]
-set x_mzr [expr {$x_well + 14.045}]
-set y_mos 64.2
-place $mos $x_mz $y_mos
-place $mos $x_mzr $y_mos
-sideways
+    w 10 l 0.5 nf 4 topc 0 botc 1 guard 1]
+set mos_pitch 5.45
+set x_mos 0.925
+set y_mos -65.2
+set drains {zm zmr zm1 zmr1 zm2 zmr2 zm3 zmr3}
+set sources {zm1 zmr1 zm2 zmr2 zm3 zmr3 vinf vinf}
+set levels [dict create zm $level_zm zmr $level_zmr vinf $level_vinf_low \
+    zm1 [lindex $level_inner 0] zmr2 [lindex $level_inner 0] \
+    zmr1 [lindex $level_inner 1] zm3 [lindex $level_inner 1] \
+    zm2 [lindex $level_inner 2] zmr3 [lindex $level_inner 2]]
+set strip_top [expr {$y_mos + 5.18}]
+set gate_pad [expr {$y_mos - 5.14}]
+set level_gate [expr {$y_mos - 6.8}]
+set span [dict create]
+for {set k 0} {$k < 8} {incr k} {
+    set x [expr {$x_mos + $k * $mos_pitch}]
+    place $mos $x $y_mos
 
-set strip_bottom [expr {$y_mos - 6.43}]
-foreach x [list $x_mz $x_mzr] drain_level [list $level_zm $level_zmr] {
-    # sources to vinf, drains to their own level
-    for {set k -10} {$k <= 10} {incr k} {
-        if {$k % 2} {
-            riser [expr {$x + $k * 1.29}] $strip_bottom $drain_level 0.23
-        } else {
-            riser [expr {$x + $k * 1.29}] $strip_bottom $level_vinf 0.23
-        }
+    # sources on the outer and middle strips, drains between
+    for {set j 0} {$j < 5} {incr j} {
+        set xs [expr {$x + ($j - 2) * 0.79}]
+        set net [lindex [expr {$j % 2 ? $drains : $sources}] $k]
+        riser $xs $strip_top [dict get $levels $net] 0.23
+        dict lappend span $net $xs
     }
 
-    # ring tied to the outer sources in local interconnect
-    foreach dy {-6.0 -3.0 0.0 3.0} {
-        set y [expr {$y_mos + $dy}]
-        rect locali [expr {$x - 13.655}] $y [expr {$x - 12.815}] [expr {$y + 0.5}]
-        rect locali [expr {$x + 12.815}] $y [expr {$x + 13.655}] [expr {$y + 0.5}]
-    }
+    # body ring to vinf
+    rect viali [expr {$x - 2.335}] [expr {$y_mos + 3.915}] [expr {$x - 2.165}] [expr {$y_mos + 4.085}]
+    riser [expr {$x - 2.25}] [expr {$y_mos + 3.85}] $level_vinf_low 0.23
+    dict lappend span vinf [expr {$x - 2.25}]
 
-    # gate contacts joined and led up over the ring
-    rect metal1 [expr {$x - 12.735}] [expr {$y_mos + 6.275}] [expr {$x + 12.735}] [expr {$y_mos + 6.505}]
-    rect metal1 [expr {$x - 0.25}] [expr {$y_mos + 6.275}] [expr {$x + 0.25}] [expr {$y_mos + 8.3}]
+    # gate contacts joined and led down over the ring
+    rect metal1 [expr {$x - 1.415}] [expr {$gate_pad - 0.115}] [expr {$x + 1.415}] [expr {$gate_pad + 0.115}]
+    rect metal1 [expr {$x - 0.125}] [expr {$level_gate - 0.115}] [expr {$x + 0.125}] $gate_pad
 }
-set x_zm_end [expr {$x_mz - 11.61}]
-set x_zmr_end [expr {$x_mzr + 11.61}]
+dict for {net xs} $span {
+    set xs [lsort -real $xs]
+    bar [lindex $xs 0] [lindex $xs end] [dict get $levels $net]
+}
 
-# cc and its copy, 20 units of 30 x 25 um each in columns of five, interleaved a b a b
-# the copy's columns are mirrored, so that neighbouring columns face top plate to top plate
-# and bottom plate to bottom plate, and neither capacitor couples more to the other's plates
-# cf, 5 units of 30 x 27 um in a column of its own
-set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w 30 l 25 nx 1 ny 5]
-set cf [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w 30 l 27 nx 1 ny 5]
-set column_pitch 33.06
-set x_cap 70.21
-set columns {}
-for {set i 0} {$i < 9} {incr i} {
-    lappend columns [expr {$x_cap + $i * $column_pitch}]
-}
-foreach x [lrange $columns 0 7] mirror {0 1 0 1 0 1 0 1} {
-    place $cc $x 0
-    if {$mirror} {
+# gz from the divider down past the row to the gate bar
+set x_gz [expr {$x_mos - 3.725}]
+tag gz metal2 [expr {[segment_x 24] - 0.16}] [expr {$level_gz - 0.16}] \
+    [expr {$x_gz + 0.16}] [expr {$level_gz + 0.16}]
+riser $x_gz $level_gate $level_gz 0.25
+rect metal1 [expr {$x_gz - 0.125}] [expr {$level_gate - 0.115}] \
+    [expr {$x_mos + 7 * $mos_pitch + 0.125}] [expr {$level_gate + 0.115}]
+
+# drains of the first stage to r_s
+bar [expr {$x_mos - 0.79}] [segment_x 114] $level_zm
+bar [expr {$x_mos + $mos_pitch - 0.79}] [segment_x 115] $level_zmr
+
+# mim column, five m3_1 units under five m3_2 units in parallel
+# The m3_2 units are 0.8 um narrower and 0.4 um shorter, so that both arrays share a pitch, the
+# m3_1 contact lies wholly inside capm2 (Magic's cap2m.8) and the middle metal4 plate keeps 1.34 um
+# from the outer plates' strip (cap2m.2b). The m3_2 contact is placed on the far side of the column.
+# sign 1 puts the strip right of the column, end 1 joins the metal5 plate to it at the top.
+set unit_l 25
+set half_height 66.5
+proc mim_column {xc w sign end} {
+    global unit_l half_height
+    set cover [expr {int(100.0 * ($w - 1.0) / ($w - 0.4))}]
+    set lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $w l $unit_l nx 1 ny 5 ccov +$cover]
+    set upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 \
+        w [expr {$w - 0.8}] l [expr {$unit_l - 0.4}] nx 1 ny 5]
+    place $lower [expr {$xc + $sign * 0.73}] 0
+    if {$sign < 0} {
         sideways
     }
-}
-place $cf [lindex $columns 8] 0
+    # sideways flips about the bounding box, which the m3_2 contact's metal5 widens by 0.11 um
+    if {$sign > 0} {
+        place $upper [expr {$xc - 1.655}] 0
+        sideways
+    } else {
+        place $upper [expr {$xc + 1.545}] 0
+    }
 
-# plate strips, top plate at -0.73 and bottom plate at 15.67 from a column's centre
-set top_plate -0.73
-set bottom_plate 15.67
-set strip_end 66.5
+    # outer plates' strip to the metal5 plate
+    set xs [expr {$xc + $sign * ($w / 2.0 + 1.4)}]
+    set xv [expr {$xs + $sign * 0.33}]
+    set yv [expr {$end * ($half_height + 0.39)}]
+    via4 $xv $yv
+
+    # the bar covers the end of the last top plate, so that metal5 leaves no notch there
+    set xp [expr {$xc - $sign * ($w / 2.0 - 0.28)}]
+    set yp [expr {$end * ($half_height - 1.5)}]
+    rect metal5 [expr {min($xp, $xv + $sign * 0.8)}] [expr {min($yp, $yv - 0.8)}] \
+        [expr {max($xp, $xv + $sign * 0.8)}] [expr {max($yp, $yv + 0.8)}]
+    return $xs
+}
+
+# cv left of the array, plates vss, vinf, vss from below
+set x_filter [expr {$ring_left - 1.0}]
+set w_cv 20.6
+set x_cv [expr {$x_filter - 2.56 - $w_cv / 2.0}]
+set xs_cv [mim_column $x_cv $w_cv 1 1]
+
+# vinf plate over the top to the riser beside the array, which runs down to the mos row
+rect metal4 [expr {$x_cv - 0.26}] $half_height [expr {$x_cv + 0.26}] 70.5
+rect metal4 [expr {$x_cv - 0.26}] 69.5 [expr {$x_filter + 0.3}] 70.5
+via3 $x_filter 70.0
+rect metal3 [expr {$x_filter - 0.3}] [expr {$level_vinf_low - 0.3}] [expr {$x_filter + 0.3}] 70.3
+via2 $x_filter $level_vinf
+via2 $x_filter $level_vinf_low
+bar $x_filter [segment_x 55] $level_vinf
+bar $x_filter [lindex [lsort -real [dict get $span vinf]] end] $level_vinf_low
+tag vinf metal2 [expr {[segment_x 53] - 0.16}] [expr {$level_vinf - 0.16}] \
+    [expr {[segment_x 55] + 0.16}] [expr {$level_vinf + 0.16}]
+
+# vss plates to the ring at mid height, under the vinf riser
+via2 $xs_cv 0
+bar $xs_cv $ring_left 0
+via1 $ring_left 0
+
+# cc and its copy, two columns each of 30.6 x 25 um units, interleaved a b a b
+# the copy's columns are mirrored, so that neighbouring columns face strip to strip
+# and contact to contact, and neither capacitor couples more to the other's plates
+# cf, 16.7 x 25 um units in a column of its own
+set w_cc 30.6
+set w_cf 16.7
+set x_zr [expr {$ring_right + 1.0}]
+set x_z [expr {$x_zr + 1.2}]
+set columns [list [expr {$x_z + 3.8 + $w_cc / 2.0}]]
+lappend columns [expr {[lindex $columns 0] + $w_cc + 4.52}]
+lappend columns [expr {[lindex $columns 1] + $w_cc + 7.6}]
+lappend columns [expr {[lindex $columns 2] + $w_cc + 4.52}]
+set x_cf [expr {[lindex $columns 3] + $w_cc / 2.0 + 4.6 + $w_cf / 2.0 + 3.0}]
+set strips {}
+foreach x $columns sign {1 -1 1 -1} {
+    lappend strips [mim_column $x $w_cc $sign $sign]
+}
+set xs_cf [mim_column $x_cf $w_cf 1 1]
 
 # z and zr leave the array on metal3, z up to cc, zr down to its copy
-set x_z 51.28
-set x_zr 52.48
-bar [segment_x 78] $x_z $level_z
-bar [segment_x 79] $x_zr $level_zr
+# zr takes the inner riser, so that z and not zr runs beside the first column's middle plate
+bar [segment_x 112] $x_z $level_z
+bar [segment_x 113] $x_zr $level_zr
 via2 $x_z $level_z
 via2 $x_zr $level_zr
 rect metal3 [expr {$x_z - 0.3}] [expr {$level_z - 0.3}] [expr {$x_z + 0.3}] 68.2
 rect metal3 [expr {$x_zr - 0.3}] -68.2 [expr {$x_zr + 0.3}] [expr {$level_zr + 0.3}]
 
-# cc plates joined above the array, its copy's below, with bars of equal length
-set x_far [expr {[lindex $columns 7] - $bottom_plate + 0.3}]
+# plate strips joined above the array for cc, below for its copy, with bars of equal length
+# the middle plate's bar keeps 1.2 um from the strips' ends, as every m4 that touches capm2 must
 foreach side {1 -1} first {0 1} plate_net {eao eax} bottom_net {z zr} x_wire [list $x_z $x_zr] {
-    set a [lindex $columns $first]
-    set b [lindex $columns [expr {$first + 6}]]
-    for {set i $first} {$i < 8} {incr i 2} {
+    foreach i [list $first [expr {$first + 2}]] {
         set x [lindex $columns $i]
-        set xs [expr {$x + $side * $bottom_plate}]
-        set xt [expr {$x + $side * $top_plate}]
-        set y1 [expr {$side * $strip_end}]
-        rect metal4 [expr {$xs - 0.26}] $y1 [expr {$xs + 0.26}] [expr {$side * 68.2}]
-        rect metal4 [expr {$xt - 0.26}] $y1 [expr {$xt + 0.26}] [expr {$side * 70.0}]
+        set xs [lindex $strips $i]
+        rect metal4 [expr {$xs - 0.26}] [expr {$side * $half_height}] [expr {$xs + 0.26}] [expr {$side * 68.2}]
         via3 $xs [expr {$side * 67.7}]
+        rect metal4 [expr {$x - 0.26}] [expr {$side * $half_height}] [expr {$x + 0.26}] [expr {$side * 70.5}]
     }
-    set xt_a [expr {$a + $side * $top_plate}]
-    set xt_b [expr {$b + $side * $top_plate}]
-    tag $bottom_net metal3 [expr {$x_wire - 0.3}] [expr {$side * 67.2}] $x_far [expr {$side * 68.2}]
-    pin $plate_net metal4 [expr {$xt_a - 0.26}] [expr {$side * 69.0}] [expr {$xt_b + 0.26}] [expr {$side * 70.0}]
+    set x_far [lindex $strips [expr {$first + 2}]]
+    set x_a [lindex $columns $first]
+    set x_b [lindex $columns [expr {$first + 2}]]
+    tag $bottom_net metal3 [expr {min($x_wire, $x_far) - 0.3}] [expr {$side * 67.2}] \
+        [expr {max($x_wire, $x_far) + 0.3}] [expr {$side * 68.2}]
+    pin $plate_net metal4 [expr {$x_a - 0.26}] [expr {$side * 69.5}] [expr {$x_b + 0.26}] [expr {$side * 70.5}]
 }
 
-# cv, 10 units of 20 x 25 um in two columns left of the array
-# top plates to vinf over the top, bottom plates joined and led to the ring at mid height
-set cv [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w 20 l 25 nx 2 ny 5]
-set x_filter [expr {$ring_left - 1.0}]
-set x_cv [expr {$x_filter - 23.2}]
-place $cv $x_cv 0
-
-set cv_columns [list [expr {$x_cv - 11.53}] [expr {$x_cv + 11.53}]]
-foreach x $cv_columns {
-    set xt [expr {$x + $top_plate}]
-    rect metal4 [expr {$xt - 0.26}] $strip_end [expr {$xt + 0.26}] 70.0
-}
-set xt_a [expr {[lindex $cv_columns 0] + $top_plate}]
-rect metal4 [expr {$xt_a - 0.26}] 69.0 [expr {$x_filter + 0.3}] 70.0
-via3 $x_filter 69.5
-rect metal3 [expr {$x_filter - 0.3}] [expr {$level_vinf - 0.3}] [expr {$x_filter + 0.3}] 69.8
-via2 $x_filter $level_vinf
-
-rect metal3 [expr {$x_cv - 2.0}] -0.3 $x_filter 0.3
-via2 $x_filter 0
-bar $x_filter $ring_left 0
-via1 $ring_left 0
-
-# nets between the array and the transistors
-bar $x_filter [expr {$x_mzr + 12.9}] $level_vinf
-bar [segment_x 81] $x_zmr_end $level_zmr
-bar $x_zm_end [segment_x 80] $level_zm
-tag vinf metal2 [expr {[segment_x 19] - 0.16}] [expr {$level_vinf - 0.16}] \
-    [expr {[segment_x 21] + 0.16}] [expr {$level_vinf + 0.16}]
+# vout from the divider over the top to cf
+bar [segment_x 49] $x_cf $level_vout
+via2 $x_cf $level_vout
+via3 $x_cf $level_vout
+rect metal4 [expr {$x_cf - 0.26}] $half_height [expr {$x_cf + 0.26}] 72.5
 
 # ports
-set x_cf [lindex $columns 8]
-pin vout metal4 [expr {$x_cf + $top_plate - 0.26}] 71.0 [expr {$x_cf + $top_plate + 0.26}] 72.5
-pin fb metal4 [expr {$x_cf + $bottom_plate - 0.26}] 71.0 [expr {$x_cf + $bottom_plate + 0.26}] 72.5
-pin vin metal2 [expr {$ring_left - 0.16}] [expr {$top_b - 0.16}] \
-    [expr {[segment_x 0] + 0.16}] [expr {$top_b + 0.16}]
-pin pg metal1 [expr {$x_mz - 0.25}] [expr {$y_mos + 7.9}] [expr {$x_mzr + 0.25}] [expr {$y_mos + 8.3}]
+pin vout metal4 [expr {$x_cf - 0.26}] 71.0 [expr {$x_cf + 0.26}] 72.5
+rect metal4 [expr {$xs_cf - 0.26}] $half_height [expr {$xs_cf + 0.26}] 71.0
+pin fb metal4 [expr {$xs_cf - 0.26}] 71.0 [expr {$xs_cf + 0.26}] 72.5
+pin vin metal2 [expr {[segment_x 50] - 0.16}] [expr {$top_b - 0.16}] \
+    [expr {[segment_x 52] + 0.16}] [expr {$top_b + 0.16}]
+pin pg metal2 [expr {[segment_x 25] - 0.16}] [expr {$level_pg - 0.16}] \
+    [expr {[segment_x 27] + 0.16}] [expr {$level_pg + 0.16}]
 pin vss metal1 [expr {$ring_left - 0.115}] -10.0 [expr {$ring_left + 0.115}] 10.0
 
 save swaytrack_trk
