@@ -16,7 +16,7 @@ let lo = 10
 let hi = 0
 foreach load 10u 1m 10m 50m
   alter iload dc = $load
-  dc vsup 2.7 5.5 0.1
+  dc vsup 2.7 5.5 0.2
   let vmin = vecmin(v(vout))
   let vmax = vecmax(v(vout))
   echo "load $load vmin $&vmin vmax $&vmax"

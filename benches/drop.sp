@@ -17,12 +17,20 @@ iload vout 0 50m
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
-dc vsup 2.7 1.8 -2m
+dc vsup 2.7 1.8 -20m
 wrdata drop.dat v(vin) v(vout)
 let vref27 = v(vout)[0]
 let vtrip = 0.99*vref27
-meas dc vin_trip find v(vin) when v(vout)=vtrip cross=1
-let dropout_mv = (vin_trip - vtrip)*1e3
+set trip = "$&vtrip"
+meas dc vin_coarse find v(vin) when v(vout)=vtrip cross=1
+
+* the trip again in 1 mV steps within 40 mV of the coarse one, because each point of the
+* sweep costs a gmin-stepped operating point
+let vstart = vin_coarse + 0.04
+let vstop = vin_coarse - 0.04
+dc vsup $&vstart $&vstop -1m
+meas dc vin_trip find v(vin) when v(vout)=$trip cross=1
+let dropout_mv = (vin_trip - $trip)*1e3
 print dropout_mv
 .endc
 .end
