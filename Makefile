@@ -1,15 +1,27 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_BENCHES := func stab step psrr drop acc iq start biasup restart line
 DRAWN := swaytrack_ea swaytrack_buf swaytrack_trk
+CELLS := swaytrack_bias $(DRAWN) swaytrack_pass swaytrack_div
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo test measure-test signoff pending layout plots crossings clean
 
-demo:
-	signoff sim signoff/swaytrack.toml $(DEMO_BENCHES) --corner tt --samples 0
-	@cat $$(ls -td build/signoff/swaytrack.sim.*/spec | head -n 1)/table.md
+# signoff's table says "on the schematic" for every row, so the demo adds which netlist each
+# cell had, from the run's netlists folder
+demo: layout
+	signoff sim signoff/swaytrack.toml $(DEMO_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/demo
+	@cat build/demo/spec/table.md
+	@echo
+	@echo "| cell | netlist simulated |"
+	@echo "|---|---|"
+	@set -e; for cell in $(CELLS); do \
+	  if [ -f build/demo/netlists/$$cell.spice ]; then echo "| $$cell | extracted from build/layout/$$cell.gds |"; \
+	  elif [ -f build/demo/netlists/$$cell.schematic.spice ]; then echo "| $$cell | schematic, spice/$$cell.spice |"; \
+	  else echo "no netlist of $$cell in build/demo/netlists" >&2; exit 1; fi; \
+	done
 
 test: measure-test pending layout signoff
 
@@ -86,9 +98,21 @@ pending:
 clean:
 	rm -rf build
 
-JOBS ?= 4
 CROSSINGS := slow_5v5,fast_2v7,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
 CROSSING_BENCHES := func stab step psrr drop acc iq start biasup restart line ea_gain buf_pole trk_rz
 
-crossings:
-	signoff sim crossings/swaytrack_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --schematic -j $(JOBS) --out build/crossings
+crossings: layout
+	signoff sim crossings/swaytrack_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# reverse current with the input pulled to 0 V
+# no row judges this bench, so the figures are read from the run logs when the table is empty
+.PHONY: reverse
+reverse: layout
+	signoff sim signoff/swaytrack.toml reverse --corner tt,slow,fast --at iload=10u,50m --samples 0 -j $(JOBS) --out build/reverse
+	@if sed -n 3p build/reverse/spec/table.md 2>/dev/null | grep -q .; then \
+	  cat build/reverse/spec/table.md; \
+	else \
+	  for run in build/reverse/spec/reverse/*/; do \
+	    echo "$$(basename $$run): $$(grep -E '^(irev_peak_ma|vrev_peak_v) = ' $$run/run.log | tr '\n' ' ')"; \
+	  done; \
+	fi

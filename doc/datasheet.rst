@@ -114,6 +114,52 @@ Operating conditions
      - 85
      - °C
 
+Input below the output
+~~~~~~~~~~~~~~~~~~~~~~
+
+The regulator has no reverse blocking. When VIN is removed while the output capacitor is charged,
+the capacitor discharges back into VIN through the pass device. PG follows VIN down, so the channel
+conducts from VOUT to VIN, and the drain–well junction is forward biased because the pass device's
+n-well is tied to VIN. The table gives the peak current into the VIN source and the peak of
+VOUT − VIN with VIN pulled from the corner's supply to 0 V in 10 µs through 10 mΩ, VREF held at
+1.2 V, 1 µF with 10 mΩ ESR at the output, and a resistive load that draws 10 µA or 50 mA at 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Input pulled to 0 V in 10 µs
+     - tt, 3.3 V
+     - slow, 2.7 V
+     - fast, 5.5 V
+   * - Peak reverse current, 10 µA
+     - 166 mA
+     - 148 mA
+     - 196 mA
+   * - Peak reverse current, 50 mA
+     - 112 mA
+     - 82.2 mA
+     - 174 mA
+   * - Peak VOUT − VIN, 10 µA
+     - 1.66 V
+     - 1.65 V
+     - 1.72 V
+   * - Peak VOUT − VIN, 50 mA
+     - 1.14 V
+     - 1.14 V
+     - 1.25 V
+
+The figures come from ``make reverse``, which runs ``signoff sim signoff/swaytrack.toml reverse
+--corner tt,slow,fast --at iload=10u,50m`` with no mismatch on the working tree of commit 81111c9
+with the ``reverse`` bench added. The EA, buffer and tracking network are extracted, and the bias,
+pass device and divider are schematic. No row of the specification judges these figures.
+
+The simulation returns the whole junction current to VIN. In silicon the drain–well junction is the
+emitter of a vertical PNP whose collector is the substrate, so part of that current flows into the
+substrate instead. In a copy of the tt run at 10 µA that also saved the pass device's currents, the
+junction carried 16 mA of the 166 mA peak and the channel the rest. Reverse blocking, or an n-well
+switched to the higher of VIN and VOUT, is not built. It comes with the pass device's layout.
+
 Electrical characteristics
 --------------------------
 
