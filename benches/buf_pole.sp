@@ -10,8 +10,9 @@ resr cesr 0 10m
 iload vout 0 10u
 
 * servo: holds vout near 1.8 V at dc, open above a few uHz
-eservo servo 0 vset vout 1000
-vset vset 0 1.8
+* Its output is bounded to 0 to 2 V, because an unbounded one let the operating point settle at
+* ff, 85 C and 5.5 V with eao at -3.7 kV and vout at 5.5 V, held there by the model's gate leakage.
+bservo servo 0 v = 1 + tanh(1000*(1.8 - v(vout)))
 rservo servo hold 1g
 chold hold 0 1
 vstim drive hold dc 0 ac 1
