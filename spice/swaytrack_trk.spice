@@ -66,8 +66,8 @@ XCF2 fb vout sky130_fd_pr__cap_mim_m3_2 w=50 l=39.114
 * mirror cuts off and the pass device lets go of the load. Filtered, the return falls slowly
 * enough that cc can follow. It carries no dc current. Every supply change also recharges cc
 * and its replica through it, and mz's drive is off by vin - vinf until it has. 2 MOhm left
-* 1.2 V of lag 200 us after a ramp to 5.5 V and rang the loop at 50 mA; 400 kOhm clears it in
-* about 100 us and keeps the line step within 20 mV.
+* 1.2 V of lag 200 us after a ramp to 5.5 V and rang the loop at 50 mA. 400 kOhm leaves under
+* 0.4 V at 200 us and 12 mV at 400 us, and keeps the line step within 20 mV.
 XRV1 vin rv1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRV2 rv1 vinf vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCV1 vinf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=51.5

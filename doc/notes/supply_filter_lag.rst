@@ -20,3 +20,10 @@ Fix
 ---
 
 The filter resistor is 400 kΩ (four segments in place of twenty), with the same 10 pF.
+
+With the extracted network and the 400 kΩ filter, the same runs gave VIN − VINF of at most 0.38 V at
+200 µs and 12 mV at 400 µs (slow, 5.5 V), and under 0.1 V at 200 µs at fast. The step at 200 µs
+settled without ringing at tt and fast, and at slow, where the output is still rising through the
+soft start then, it rang for two cycles of under 1 mV. The ``line`` rows stay met
+(``line_deviation`` at most 18.2 mV in the extracted crossings, against 11.9 mV with 2 MΩ), and
+``range_psrr_100k`` is at least 45.6 dB against 48.8 dB before.
