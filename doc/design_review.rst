@@ -197,3 +197,104 @@ device and divider on the schematic, unless the row names another run.
      - The bleed is cascoded (see ``notes/ea_gain_bleed.rst``).
      - ``signoff run signoff/swaytrack_ea.toml``: 83.60, 81.94 and 71.05 dB extracted. At two
        crossings the gain is 69.1 and 69.5 dB, listed in ``signoff/pending``.
+
+Review of the range
+-------------------
+
+The drawn core met every row at the three sign-off corners, but the specification allows any
+process, 2.7 to 5.5 V and −40 to 85 °C, and the three corners never pair a high supply with the
+cold. The cases below came from runs over that range and from one fresh review of the changed plan
+(the tracking network's Mz, its gate divider and R_s, the EA's cascode wells and the stacked MIM
+capacitors), which read only the specification, the architecture and the changes.
+
+Figures in this table come from ``.ci/run`` in a fresh clone of commit f4164ec (``signoff run`` on
+``signoff/swaytrack_range.toml`` and ``signoff/swaytrack.toml``), with the EA, buffer and tracking
+network extracted and the bias, pass device and divider on the schematic, unless the row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - 1
+     - At 5.5 V and −40 °C every process gave under 45° between 30 µA and 100 µA on the extracted
+       core, down to 26.8° at ff with low passives and 100 µA. Mz's gate on PG lost the pass
+       device's drain-induced barrier lowering (about 16 mV/V), and its L of 1 µm made it weakest in
+       the cold, so R_z at 10 µA doubled from 2.7 to 5.5 V (``notes/range_starting_point.rst``).
+     - blocks ``pm``
+     - Mz and its replica are four PMOS in series at the pass device's L of 0.5 µm, their gates on a
+       divider 2 % of the way from PG to VOUT, and R_s is 300 kΩ (``notes/range_phase_margin.rst``).
+       The range is held by ``signoff/swaytrack_range.toml`` over 11 process and passive corners,
+       both supply ends and both temperature ends.
+     - ``range_pm``: least 62.4° (fs with low passives, 2.7 V, 85 °C, 100 µA, 10 mΩ) over 792 points, stretch of 55° met everywhere. ``pm``
+       at the three corners: least 65.6° (fast, 100 µA, 10 mΩ).
+   * - 2
+     - The three attempts recorded for ``pm_cold_high_supply`` turned down a stronger Mz because
+       R_z at 10 µA would fall under the 1 MΩ of the tracking network's own row ``rz_light``, which
+       is the project's estimate and not a row of the specification.
+     - would let a binding row stand unmet at a release
+     - The ``out_of_reach`` key is gone. The row and its twin ``pm_hot_low_supply`` left the main
+       configuration, because ``range_pm`` covers both crossings. The attempt records stay in
+       ``notes/attempts/`` as the history of the first network.
+     - ``range_pm`` as in 1, at ss with high passives, 5.5 V and −40 °C: least 68.3° (50 mA, 10 mΩ).
+   * - 3
+     - VIN pulled from 3.3 V to 0 in 10 µs with 10 µA of load and the reference held: the output
+       capacitor discharges into VIN through the pass device's channel and drain–well junction.
+       In silicon that junction is the emitter of a vertical PNP into the substrate.
+     - reliability, no row of the specification
+     - None in this release. The datasheet states the figures. Reverse blocking, or a well switched
+       to the higher of VIN and VOUT, comes with the pass device's layout.
+     - ``make reverse`` on commit 814e48b (same circuits): peak reverse current 162 mA at tt and 187 mA at fast, both at 10 µA, peak VOUT − VIN 1.72 V (fast, 10 µA).
+   * - 4
+     - At 5.5 V the EA's gain fell to 67.2 dB (sf, high passives, 85 °C). The PMOS cascodes had
+       their wells on VIN, and their impact-ionization current near 4 V loaded EAO.
+     - blocks the EA's own row ``ea_gain``
+     - Each cascode sits in a well of its own, tied to its source (``notes/ea_gain_range.rst``).
+     - ``range_ea_gain``: least 80.5 dB (ff, high passives, 2.7 V, 85 °C) over 44 points.
+   * - 5
+     - R_z at 10 µA left the 1 to 2 MΩ of ``rz_light`` at 20 of 44 points of the range, from 0.70
+       to 2.67 MΩ, with the first network.
+     - blocks the tracking network's own row ``rz_light`` at the range
+     - The redesign holds R_z at 10 µA between 1.02 and 1.65 MΩ, so the window moved with it to
+       0.9 to 1.8 MΩ, still a factor of two, centred on the spread.
+     - ``range_rz_light``: 1.02 to 1.65 MΩ over 44 points. ``signoff run signoff/swaytrack_trk.toml``: 1.301 to 1.378 MΩ at tt, slow and fast.
+   * - 6
+     - From the fresh review. Cc and its copy recharge through the supply filter after every supply
+       change, and Mz's drive is off by VIN − VINF meanwhile. With the 2 MΩ filter VIN − VINF was
+       still 1.0 to 1.4 V 200 µs after a 10 µs ramp to 5.5 V, and a 2 mA load step at 50 mA rang at
+       about 450 kHz there, where the same step at 900 µs did not.
+     - costs stability margin for about 0.5 ms after a supply change; no row fails
+     - A 400 kΩ filter in place of 2 MΩ (``notes/supply_filter_lag.rst``).
+     - A copy of ``start`` with the load step (``signoff sim`` on the extracted core of commit
+       814e48b, tt, slow and fast, 5.5 and 2.7 V):
+       VIN − VINF at 200 µs at most 0.38 V (slow, 5.5 V), and 12 mV at 400 µs, and no ringing. ``line_deviation`` at most 17.5 mV (fast, 100 ns, 50 mA).
+   * - 7
+     - From the fresh review. The architecture's 200 × 200 µm budget assumed capacitors of about
+       10 pF. The loop needs 98 pF of MIM in all (Cc and its copy 30 pF each, soft start 20 pF,
+       filter 10 pF, Cf 8 pF), which is about 24,500 µm² even stacked, and about 14 MΩ of
+       res_high_po.
+     - misses the architecture's core area
+     - Every large MIM capacitor is stacked on both MIM layers. The core area is a goal of the main
+       configuration and stands in ``signoff/pending`` with its figure.
+     - ``core_area_um2``: 59,529 µm² against 40,000 (86,619 µm² before).
+   * - 8
+     - In a fresh clone ``make demo`` did not build the layout, so every run reported a missing
+       ``build/layout/swaytrack_ea.gds`` and no row was measured.
+     - the README's first command fails
+     - ``make demo`` builds the layout, runs on every core and prints which netlist each cell had.
+       ``.ci/run`` runs ``make demo`` as well as ``make test``.
+     - ``.ci/run`` in a fresh clone of commit f4164ec: ``make demo`` printed its table.
+
+The fresh review also checked and found sound: the quiescent current (the divider's current flows
+into VOUT and replaces pass current), the divider's correction against the drain-induced barrier
+lowering and its mismatch, the pole of ``gz`` near 3 MHz, which carries no signal because Mz has no
+DC current, the no-load and reverse conditions, the PSRR match, which rests on R_s, R_fix and Cc
+rather than the small Mz, the cascode wells, and the stacking, whose two MIM layers have the same
+density and corners in the kit's models. It noted that the pass device's 20 µm fingers and Mz's
+10 µm fingers fall in different model bins, about 10 mV apart in threshold. That offset is part of
+the simulated design, which sizes Mz on it, and was not changed.

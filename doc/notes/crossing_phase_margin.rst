@@ -109,3 +109,11 @@ A lower R_z at that point needs a stronger Mz, but at 2.7 V and −40 °C Mz is 
 while at 5.5 V it is 1.7 MΩ at 30 µA, so every Mz that lowers the second takes R_z at 10 µA at the
 slow corner under the block row's 1 MΩ (0.99 MΩ with W/L = 350 and R_s of 500 kΩ). The row stays in
 ``signoff/pending`` with its figure.
+
+Since then
+----------
+
+The three attempts in ``notes/attempts/`` were judged against the tracking network's own row
+``rz_light``, not a row of the specification, so they did not show the row out of reach. The row has
+left the configuration, and ``signoff/swaytrack_range.toml`` holds the phase margin over the whole
+range. The redesign that meets it is in ``range_phase_margin.rst``.

@@ -15,7 +15,7 @@ Figure
   ZR coupling removed, 43.0° with the bottom plates moved from Z to EAO, and 43.9° with Cc and its
   parasitic capacitance halved (41.4° at ff, 85 °C, 2.7 V and 10 µA).
 
-Why it stays open
+Why it stayed open
   At 30 µA and 5.5 V, −40 °C, Mz is weak and R_z is 1.32 MΩ, so the parasitic capacitance of Z and
   ZR puts a pole near 360 kHz, four times the crossover. Lowering R_z there needs a stronger Mz,
   which takes R_z at 10 µA at the slow corner under the block row's 1 MΩ (attempt 1). Halving the
