@@ -4,7 +4,7 @@ swaytrack datasheet
 swaytrack is a 1.8 V, 50 mA low-dropout regulator hard IP for the core rail of a microcontroller,
 built on SKY130 with 5 V ``g5v0d10v5`` transistors only. It runs from 2.7 to 5.5 V and from −40 to
 85 °C with a 1 µF ceramic output capacitor of 10 to 100 mΩ ESR, from 10 µA to 50 mA. The loop is
-compensated by pole-zero tracking. A triode PMOS resistor Mz, whose gate sits on the pass device's
+compensated by pole-zero tracking. A triode PMOS resistor Mz, whose gate follows the pass device's
 gate, moves the compensation zero with the load-dependent output pole, and a replica of the
 compensation branch cancels the supply ripple that the compensation capacitor would otherwise bring
 to the error amplifier's output. The 1.2 V reference comes from outside the IP.
@@ -32,17 +32,24 @@ Design
 
 The error amplifier (EA) is an NMOS-input folded cascode with a 6 µA tail and two 7 µA folding
 sources. It compares the reference, taken through a 1.5 MΩ and 20 pF soft start, with the divider's
-tap FB (R1 = 200 kΩ, R2 = 400 kΩ). Its output EAO drives the buffer, an NMOS common source into a
-PMOS diode of two pass-device fingers with R_N of 150 kΩ from VIN to PG. The pass device mirrors the
-diode 165:1, so PG follows VIN and the pass device's source-gate voltage holds under supply ripple.
+tap FB (R1 = 200 kΩ, R2 = 400 kΩ). Each PMOS cascode of the EA sits in an n-well tied to its own
+source, so that its impact ionization current at a high supply is drawn through the folding node
+and does not load EAO. EAO drives the buffer, an NMOS common source into a PMOS diode of two
+pass-device fingers with R_N of 150 kΩ from VIN to PG. The pass device mirrors the diode 165:1, so
+PG follows VIN and the pass device's source-gate voltage holds under supply ripple.
 
 The tracking network places Cc (30 pF) from EAO to node Z, and from Z returns to the supply through
-R_fix (3 MΩ) in parallel with Mz and its 400 kΩ series floor R_s. Mz's gate is PG, so R_z falls from
-about 1.1 MΩ at 10 µA to 0.35 MΩ above 10 mA (tt), and the zero 1/(2π R_z Cc) follows the output
-pole. A matched copy of Mz, R_s, R_fix and Cc feeds EAX, the input of the EA's mirror, so that the
-ripple current through Cc into EAO is subtracted. Both branches return to a filtered supply (2 MΩ
-with 10 pF to VSS), which carries no DC current and keeps a falling supply step from cutting off the
-mirror. Cf (8 pF) across R1 adds a zero and a pole 1.5 times higher.
+R_fix (3 MΩ) in parallel with Mz and its 300 kΩ series floor R_s. Mz is four PMOS in series, each of
+W = 40 µm in four fingers of 10 µm at the pass device's L of 0.5 µm. Their gates sit on ``gz``, the
+tap of a 100 kΩ and 4.9 MΩ divider from PG to VOUT, so Mz sees the pass device's source-gate voltage
+plus 2 % of PG − VOUT. The extra 2 % cancels the pass device's drain-induced barrier lowering, which
+would otherwise leave Mz weaker at a high supply. R_z falls from 1.32 MΩ at 10 µA to 0.28 MΩ above
+10 mA (tt, extracted, sign-off run), and the zero 1/(2π R_z Cc) follows the output pole. A matched
+copy of Mz, R_s, R_fix and Cc feeds EAX, the input of the EA's mirror, so that the ripple current
+through Cc into EAO is subtracted. Both branches return to a filtered supply (400 kΩ with 10 pF to
+VSS), which carries no DC current and keeps a falling supply step from cutting off the mirror.
+Cf (8 pF) across R1 adds a zero and a pole 1.5 times higher. Cc, its copy, Cf, the filter capacitor
+and the soft-start capacitor are each stacked on both MIM layers.
 
 At every rise of VIN a reset empties the soft-start capacitor and EAO until the bias is up, so the
 output ramps through the soft start even when the reference is already present.
@@ -114,6 +121,63 @@ Operating conditions
      - 85
      - °C
 
+Stability and supply rejection over the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Phase margin and PSRR are held on the extracted core over the whole range of the table above by
+``signoff/swaytrack_range.toml``. It has 11 corners. One is tt with typical resistors and
+capacitors, and the others are tt, ss, ff, sf and fs, each once with its resistors and capacitors
+low and once with both high. Every row runs at a VIN of 2.7 and 5.5 V and at −40 and 85 °C. The
+phase margin is taken at the nine loads from 10 µA to 50 mA with ESR of 10 and 100 mΩ, and PSRR at
+10 mA with both ESR values. The same configuration holds the EA's gain and the tracking network's
+R_z at 10 µA, the two drawn blocks' own rows. The figures below come from ``signoff run
+signoff/swaytrack_range.toml`` in ``.ci/run`` in a fresh clone of commit f4164ec (the range run),
+which ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 16 32
+
+   * - Figure
+     - Limit
+     - Points
+     - Worst
+     - Where
+   * - Phase margin
+     - ≥ 45° (stretch 55°)
+     - 792
+     - 62.4°
+     - fs, low passives, 2.7 V, 85 °C, 100 µA, 10 mΩ
+   * - Phase margin at 5.5 V and −40 °C
+     - ≥ 45°
+     - 198
+     - 64.0°
+     - sf, low passives, 100 µA, 10 mΩ
+   * - PSRR at 1 kHz, 10 mA
+     - ≥ 55 dB
+     - 88
+     - 62.5 dB
+     - ff, high passives, 2.7 V, 85 °C, 10 mΩ
+   * - PSRR at 100 kHz, 10 mA
+     - ≥ 26 dB (stretch 40 dB)
+     - 88
+     - 45.6 dB
+     - ff, low passives, 2.7 V, −40 °C, 10 mΩ
+   * - EA gain, 10 mA
+     - ≥ 70 dB
+     - 44
+     - 80.5 dB
+     - ff, high passives, 2.7 V, 85 °C
+   * - R_z at 10 µA
+     - 0.9 to 1.8 MΩ
+     - 44
+     - 1.02 to 1.65 MΩ
+     - fs, low passives, 2.7 V, −40 °C, and ff, high passives, 5.5 V, 85 °C
+
+The load-step, start-up, dropout, accuracy and line rows are held at the three sign-off corners of
+the electrical characteristics below. They are also run at the six crossings of process, passives,
+supply and temperature listed in ``doc/crossings.rst``.
+
 Input below the output
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -133,41 +197,43 @@ VOUT − VIN with VIN pulled from the corner's supply to 0 V in 10 µs through 1
      - slow, 2.7 V
      - fast, 5.5 V
    * - Peak reverse current, 10 µA
-     - 166 mA
-     - 148 mA
-     - 196 mA
+     - 162.1 mA
+     - 146.3 mA
+     - 187.4 mA
    * - Peak reverse current, 50 mA
-     - 112 mA
-     - 82.2 mA
-     - 174 mA
+     - 105.4 mA
+     - 81.1 mA
+     - 134.4 mA
    * - Peak VOUT − VIN, 10 µA
-     - 1.66 V
-     - 1.65 V
-     - 1.72 V
+     - 1.666 V
+     - 1.667 V
+     - 1.721 V
    * - Peak VOUT − VIN, 50 mA
-     - 1.14 V
-     - 1.14 V
-     - 1.25 V
+     - 1.257 V
+     - 1.250 V
+     - 1.361 V
 
-The figures come from ``make reverse``, which runs ``signoff sim signoff/swaytrack.toml reverse
---corner tt,slow,fast --at iload=10u,50m`` with no mismatch on the working tree of commit 81111c9
-with the ``reverse`` bench added. The EA, buffer and tracking network are extracted, and the bias,
-pass device and divider are schematic. No row of the specification judges these figures.
+The figures come from ``make reverse`` on commit 814e48b, whose circuits are those of f4164ec. It
+runs ``signoff sim signoff/swaytrack.toml reverse --corner tt,slow,fast --at iload=10u,50m`` with no
+mismatch. The EA, buffer and tracking network are extracted, and the bias, pass device and divider
+are schematic. No row of the specification judges these figures.
 
 The simulation returns the whole junction current to VIN. In silicon the drain–well junction is the
 emitter of a vertical PNP whose collector is the substrate, so part of that current flows into the
-substrate instead. In a copy of the tt run at 10 µA that also saved the pass device's currents, the
-junction carried 16 mA of the 166 mA peak and the channel the rest. Reverse blocking, or an n-well
-switched to the higher of VIN and VOUT, is not built. It comes with the pass device's layout.
+substrate instead. In a copy of the tt run at 10 µA of the earlier design (commit 81111c9, before
+the tracking network was redrawn) that also saved the pass device's currents, the junction carried
+16 mA of the 166 mA peak and the channel the rest. Reverse blocking, or an n-well switched to the
+higher of VIN and VOUT, is not built. It comes with the pass device's layout.
 
 Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over the tt, slow and fast corners and, where the row says so, over
-30 fixed-seed mismatch samples at each corner. Typical is the tt corner. The corners are tt
-(3.3 V, 27 °C), slow (ss devices, high resistors and capacitors, 2.7 V, −40 °C) and fast (ff
-devices, low resistors and capacitors, 5.5 V, 85 °C). The dropout, line-step and accuracy benches set
-their own supply, and the model runs at 3.3 V at every corner.
+30 fixed-seed mismatch samples at each corner. Typical is the tt corner, the worst over the row's
+conditions and samples there. The corners are tt (3.3 V, 27 °C), slow (ss devices, high resistors
+and capacitors, 2.7 V, −40 °C) and fast (ff devices, low resistors and capacitors, 5.5 V, 85 °C).
+The dropout, line-step and accuracy benches set their own supply, and the model runs at 3.3 V at
+every corner.
 
 The source column says where each figure comes from:
 
@@ -176,8 +242,11 @@ The source column says where each figure comes from:
 - model: the Python model (see Model below);
 - both: the model beside the transistors in the same run.
 
-Every figure in the table comes from run A, the sign-off run ``signoff run signoff/swaytrack.toml``
-on commit 2ae1320 (in the working checkout, not a fresh clone), unless it names another run.
+Every figure in the table comes from the sign-off run, ``signoff run signoff/swaytrack.toml`` in
+``.ci/run`` in a fresh clone of commit f4164ec, unless it names another run. The two rows marked
+"range run" come from ``signoff run signoff/swaytrack_range.toml`` in the same ``.ci/run``. The
+table that signoff prints marks every row "met on the schematic", but the run's ``netlists``
+folder shows that the EA, buffer and tracking network were simulated from their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -192,250 +261,251 @@ on commit 2ae1320 (in the working checkout, not a fresh clone), unless it names 
      - Source
    * - Output voltage
      - 10 mA
-     - 1.7942
-     - 1.7952
-     - 1.7954
+     - 1.7941
+     - 1.7953
+     - 1.7957
      - V
      - extracted
    * - Output voltage over line, load and mismatch
      - VIN 2.7 to 5.5 V, 10 µA to 50 mA, mean ± 3σ
-     - 1.7807
+     - 1.7843
      -
-     - 1.8099
+     - 1.8077
      - V
      - extracted, mismatch
    * - Output range predicted
      - line, load and 3σ offset
-     - 1.7828
-     - 1.7838 to 1.8074
-     - 1.8095
+     - 1.7827
+     - 1.7837 to 1.8075
+     - 1.8096
      - V
      - model
    * - Systematic offset at the output
      - 10 mA
      - −6.00
      - −4.42
-     - −2.95
+     - −2.94
      - mV
      - model
    * - Offset at the output, 3σ
      - EA pairs and divider
-     - 11.19
-     - 11.77
-     - 12.40
+     - 11.27
+     - 11.86
+     - 12.49
      - mV
      - model
    * - Load regulation
      - 10 µA to 50 mA
-     - −0.081
+     - −0.083
      - −0.050
-     - −0.044
+     - −0.041
      - mV
      - model
    * - Line regulation
      - 2.7 to 5.5 V
-     - 0.0023
-     - 0.0031
-     - 0.0094
+     - 0.0015
+     - 0.0019
+     - 0.0029
      - mV
      - model
    * - Dropout
      - 50 mA, −40 and 85 °C
-     - 144.1
-     - 155.7, 219.7
-     - 234.7
+     - 144.3
+     - 155.8, 220.3
+     - 235.3
      - mV
      - extracted
    * - Quiescent current
      - no load, tt only
      -
-     - 28.3
+     - 27.9
      -
      - µA
      - extracted
    * - PSRR at 1 kHz
      - 10 mA, ESR 10 and 100 mΩ
-     - 64.8
+     - 64.9
      - 66.6
      - 66.6
      - dB
      - extracted
    * - PSRR at 1 kHz, every mismatch sample
      - 10 mA
-     - 57.97
+     - 60.18
      -
-     - 68.79
+     - 69.03
      - dB
      - extracted, mismatch
    * - PSRR at 10 kHz, transistors
      - 10 mA, 3.3 V
-     - 51.00
-     - 51.00
-     - 51.06
+     - 48.81
+     - 49.38
+     - 49.97
      - dB
      - both
    * - PSRR at 10 kHz, model
      - 10 mA, 3.3 V
-     - 50.76
-     - 50.76
-     - 50.86
+     - 48.68
+     - 49.19
+     - 49.72
      - dB
      - both
    * - Model against transistors at 10 kHz
      - 10 mA, 3.3 V
-     - 0.18
+     - 0.13
+     - 0.19
      - 0.24
-     - 0.30
      - dB
      - both
    * - PSRR at 100 kHz
      - 10 mA, ESR 10 and 100 mΩ
-     - 50.7
-     - 52.4
-     - 52.6
+     - 47.6
+     - 48.8
+     - 49.0
      - dB
      - extracted
    * - PSRR at 100 kHz, every mismatch sample
      - 10 mA
-     - 48.42
+     - 45.41
      -
-     - 53.68
+     - 50.49
      - dB
      - extracted, mismatch
    * - Phase margin
      - 10 µA to 50 mA, ESR 10 and 100 mΩ
-     - 58.6
-     - 60.3
-     - 84.6
+     - 65.6
+     - 71.1
+     - 89.2
      - °
      - extracted
-   * - Phase margin at ff, 85 °C, 2.7 V
+   * - Phase margin at ff, low passives, 85 °C, 2.7 V
      - 10 µA to 50 mA, ESR 10 and 100 mΩ
-     - 54.5
+     - 63.6
      -
-     - 83.8
+     - 89.8
      - °
-     - extracted
-   * - Phase margin at ss, −40 °C, 5.5 V
+     - extracted, range run
+   * - Phase margin at ss, high passives, −40 °C, 5.5 V
      - 10 µA to 50 mA, ESR 10 and 100 mΩ
-     - 42.1
+     - 68.3
      -
-     - 75.6
+     - 86.0
      - °
-     - extracted, under 45° (open)
+     - extracted, range run
    * - Undershoot
      - 100 µA to 50 mA in 1 µs
-     - 24.1
-     - 31.5
-     - 32.3
+     - 30.3
+     - 37.4
+     - 38.2
      - mV
      - extracted
    * - Recovery to within 1 %
      - 100 µA to 50 mA in 1 µs
-     - 5.9
-     - 9.8
-     - 11.6
+     - 7.3
+     - 10.4
+     - 12.3
      - µs
      - extracted
    * - Output deviation for a line step
      - 2.7 to 5.5 V and back, 100 ns and 1 µs edges, 10 µA and 50 mA
-     - 4.5
-     - 10.4
-     - 11.9
+     - 4.2
+     - 16.7
+     - 17.5
      - mV
      - extracted
    * - Start-up settling to within 3 %
      - 10 µs ramp, no load and 36 Ω, every mismatch sample
-     - 97.8
-     - 124.7
-     - 153.8
+     - 97.3
+     - 123.9
+     - 151.0
      - µs
      - extracted, mismatch
    * - Start-up overshoot
      - no load and 36 Ω, every mismatch sample
      - 0
-     - 0.0064
-     - 0.016
+     - 0.012
+     - 0.019
      - %
      - extracted, mismatch
    * - Peak supply current during start-up
      - no load and 36 Ω
-     - 190.8
-     - 274.4
-     - 435.6
+     - 107.9
+     - 167.8
+     - 378.0
      - mA
      - extracted
    * - Peak supply current during start-up, every mismatch sample
      - no load and 36 Ω
-     - 49.2
+     - 42.2
      -
-     - 505.3
+     - 430.9
      - mA
      - extracted, mismatch
    * - Settling after a 100 µs supply drop-out
      - no load and 36 Ω
-     - 98.1
-     - 123.8
-     - 153.9
+     - 97.8
+     - 123.1
+     - 152.9
      - µs
      - extracted
    * - Output noise density at 1 kHz
      - 10 mA, 3.3 V
-     - 332
-     - 361
-     - 378
+     - 333
+     - 362
+     - 379
      - nV/√Hz
      - both (transistors)
    * - Output noise density at 10 kHz
      - 10 mA, 3.3 V
-     - 152
-     - 173
-     - 192
+     - 153
+     - 174
+     - 193
      - nV/√Hz
      - both (transistors)
    * - Output noise, 10 Hz to 100 kHz
      - 10 mA, 3.3 V
-     - 38.1
-     - 42.6
-     - 46.1
+     - 38.2
+     - 42.7
+     - 46.3
      - µV rms
      - both (transistors)
    * - Bias current 200 µs after the supply ramp
      - every mismatch sample
-     - 0.93
-     - 2.03
-     - 3.97
+     - 0.89
+     - 1.47
+     - 3.98
      - µA
      - extracted, mismatch
 
 The peak supply currents during start-up come from the figure ``iin_peak_ma`` that the ``start``
 bench prints in the same run, and are not held to a limit. The output noise rows give the
-whole-circuit ``.noise`` of the model bench. The model's own figures are 333, 362 and 379 nV/√Hz at
-1 kHz, 151, 172 and 192 nV/√Hz at 10 kHz and 37.9, 42.3 and 45.8 µV rms (slow, tt, fast).
+whole-circuit ``.noise`` of the model bench. The model's own figures are 334, 363 and 380 nV/√Hz at
+1 kHz, 152, 174 and 193 nV/√Hz at 10 kHz and 38.0, 42.5 and 46.1 µV rms (slow, tt, fast).
 
 Curves
 ------
 
 Every curve is drawn by ``make plots`` (``doc/plot_curves.py``), from ``signoff sim`` runs with no
-mismatch on commit 2ae1320. The transistor curves use the extracted EA, buffer and tracking
-network. The loop gain, PSRR and noise curves also show the model, from the model bench in the
-same ``make plots`` run.
+mismatch on the working tree at commit 1f31ff0, whose circuits are those of f4164ec. The transistor
+curves use the extracted EA, buffer and tracking network. The loop gain, PSRR and noise curves also
+show the model, from the model bench in the same ``make plots`` run.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase at 10 µA, 1 mA and 50 mA, tt, ESR 10 mΩ. The transistors (solid) run at the
-   corner's 3.3 V, as does the model (dashed). Between 30 µA and 1 mA the phase dips to about −174°
-   near 0.5 to 1 kHz while the loop gain is still near 60 dB, where the output pole and the EAO pole
-   meet before the tracking zero. The model shows the same dip (−174.0° at 631 Hz at tt, −174.0° at
-   501 Hz at slow and −172.7° at 794 Hz at fast, the least over 30 µA to 1 mA).
+   corner's 3.3 V, as does the model (dashed). Between 30 µA and 1 mA the phase dips to between
+   −172° and −174° near 0.4 to 1.3 kHz while the loop gain is still 55 to 61 dB, where the output
+   pole and the EAO pole meet before the tracking zero. The transistors reach −171.4° at 1.26 kHz at
+   1 mA. The least phase of the model over 30 µA to 1 mA is −173.8° at 631 Hz at tt, −174.1° at
+   501 Hz at slow and −172.8° at 1 kHz at fast.
 
 .. figure:: psrr.png
 
    PSRR at 10 mA and 3.3 V at the three corners, transistors (solid) and model (dashed), from the
-   model bench. The two agree within 0.5 dB from 10 Hz to 30 kHz and within 1 dB to 50 kHz. Above
-   that the model reads low, by up to 3.6 dB at 100 kHz and 9.1 dB near 250 kHz, where the
-   transistors show a peak that the model's single-pole buffer and lumped tracking network do not
-   reproduce.
+   model bench. The two agree within 0.3 dB from 10 Hz to 25 kHz, within 0.5 dB to 40 kHz and
+   within 1 dB to 63 kHz. Above that the model reads low, by 1.5 to 1.9 dB at 100 kHz and by up to
+   7.1 dB near 400 kHz (fast). There the transistors' rejection levels off near 60 dB between 0.3
+   and 0.8 MHz, which the model's single-pole buffer and lumped tracking network do not reproduce.
 
 .. figure:: load_step.png
 
@@ -452,8 +522,8 @@ same ``make plots`` run.
 
 .. figure:: dropout.png
 
-   VOUT against VIN at 50 mA, swept down from 2.7 V, at tt (27 °C), slow (−40 °C) and fast
-   (85 °C).
+   VOUT against VIN at 50 mA, swept down from 2.7 V in 20 mV steps, at tt (27 °C), slow (−40 °C)
+   and fast (85 °C).
 
 .. figure:: noise.png
 
@@ -466,22 +536,23 @@ Start-up and inrush
 The soft start does not limit the supply current while the input ramps. At every rise of VIN the
 reset holds the soft-start node and EAO low, and the pass device stays off. Once the bias is up the
 soft-start node charges with its 30 µs time constant, and when it enters the input pair's
-common-mode range the loop takes the output from zero to about 1.1 V within a few microseconds (near
-45 µs at tt). That edge charges the 1 µF output capacitor and sets the peak supply current, 270 mA at
-no load and 274 mA at 36 Ω at tt, 191 and 193 mA at slow and 425 and 436 mA at fast. Over the
-mismatch samples it reaches 505 mA (fast, 36 Ω). The output then follows the soft-start node to
-1.8 V with an overshoot under 0.02 %. A supply that cannot deliver these peaks slows that edge.
+common-mode range the loop takes the output from zero to about 1.1 V in about 7 µs (from 43 to
+50 µs at tt). That edge charges the 1 µF output capacitor and sets the peak supply current, 166 mA
+at no load and 168 mA at 36 Ω at tt, 108 and 136 mA at slow and 371 and 378 mA at fast. Over the
+mismatch samples it reaches 431 mA (fast, 36 Ω). The output then follows the soft-start node to
+1.8 V with an overshoot under 0.02 %. A supply that cannot deliver these peaks slows that edge. The
+figures come from the ``start`` runs of the sign-off run.
 
 Near dropout
 ~~~~~~~~~~~~
 
-At 50 mA the output stays within 1.2 mV of its value at 2.7 V down to a VIN of 2.05 V at every
-corner, and within 8 mV down to 2.0 V at the fast corner (``make plots``, the ``drop`` runs). Below
-that the pass device is in its linear region and the output follows VIN about 0.17 to 0.23 V below
-it, down to the end of the sweep at 1.8 V. Dropout, defined as the input-output difference where the
-output falls 1 % below its value at 2.7 V, is 144 to 235 mV over the corners at −40 and 85 °C (table
-above). Once the pass device leaves saturation the loop gain collapses, so the PSRR and transient
-figures above do not apply in dropout.
+At 50 mA the output stays within 1.5 mV of its value at 2.7 V down to a VIN of 2.02 V at tt, 1.98 V
+at slow and 2.10 V at fast, and is 8.9 mV low at 2.0 V at fast (``make plots`` on the working tree
+at commit 1f31ff0, the ``drop`` runs). Below that the pass device is in its linear region and the
+output follows VIN about 0.17 to 0.23 V below it, down to the end of the sweep at 1.8 V. Dropout,
+defined as the input-output difference where the output falls 1 % below its value at 2.7 V, is 144
+to 235 mV over the corners at −40 and 85 °C (table above). Once the pass device leaves saturation
+the loop gain collapses, so the PSRR and transient figures above do not apply in dropout.
 
 Model
 -----
@@ -512,7 +583,8 @@ block at 3.3 V and at each load from 10 µA to 50 mA.
        folding sources' g_m.
    * - ``trk.sp``
      - R_z and its copy at 1 Hz, the filter's resistance and capacitance, Cc and its copy with their
-       bottom-plate capacitance, Cf and its bottom plate, and the Mz gate capacitance on PG.
+       bottom-plate capacitance, Cf and its bottom plate, and the admittance that the network puts
+       on PG through Mz's gate divider.
    * - ``noise.sp``
      - ``.noise`` of the EA alone, the EA with its bias, the soft-start node and the divider tap, and
        the divider ratio and resistance.
@@ -526,20 +598,21 @@ driven. Output noise is the EA's input-referred noise (with its bias and the sof
 and the divider's noise current at FB, each shaped by the closed loop. The run fails when the
 divider's noise at 1 kHz is not within 0.7 to 1.4 times the thermal noise of its resistance, or when
 the soft-start node is quieter than the divider, so silent poly resistors cannot pass. The static
-error adds
-the systematic offset, the finite gain at each load's EAO level, the line regulation from the
-model's supply gain at 1 Hz, and 3σ of the offset from the EA's input pair, folding sources and
-mirror and from the divider ratio, with the kit's mismatch coefficients and the devices' g_m.
+error adds the systematic offset, the finite gain at each load's EAO level, the line regulation
+from the model's supply gain at 1 Hz, and 3σ of the offset from the EA's input pair, folding sources
+and mirror and from the divider ratio, with the kit's mismatch coefficients and the devices' g_m.
 
-The model's PSRR at 10 kHz agrees with the whole regulator's within 0.30 dB at every corner, against
-the specification's 3 dB. Its predicted output range over line, load and 3σ (1.7828 to 1.8095 V) sits
-inside the 1.7807 to 1.8099 V of the transistors' mismatch runs. The circuit fault
-``tests/faults/bias_resistor_decimal.patch`` (the bias resistor at l = 305 in place of 30.5) takes
-the model's PSRR at 1 kHz under 55 dB, and the project's row ``model_psrr_1k`` catches it.
+In the sign-off run the model's PSRR at 10 kHz agrees with the whole regulator's within 0.25 dB at
+every corner, against the specification's 3 dB. Its predicted output range over line, load and 3σ
+(1.7827 to 1.8096 V) encloses the 1.7843 to 1.8077 V of the transistors' mismatch runs, by 1.6 mV
+below and 1.9 mV above. The circuit fault ``tests/faults/bias_resistor_decimal.patch`` (the bias
+resistor at l = 305 in place of 30.5) takes the model's PSRR at 1 kHz to 44.1 dB at the slow
+corner, and the project's row ``model_psrr_1k`` catches it in the run's faults check.
 
 ``make model`` runs the model bench at the three corners and prints its sweeps: PSRR from 10 Hz to
-10 MHz at every load, and the unity-gain frequency and phase margin at every load. The run on commit
-2ae1320 gave these least values over the nine loads:
+10 MHz at every load, and the unity-gain frequency and phase margin at every load. The ``make plots``
+run on commit 1f31ff0, whose model runs ``make model`` reads, gave these least values over the nine
+loads. The model bench of the sign-off run gives the same sweeps.
 
 .. list-table::
    :header-rows: 1
@@ -550,19 +623,19 @@ the model's PSRR at 1 kHz under 55 dB, and the project's row ``model_psrr_1k`` c
      - slow
      - fast
    * - PSRR at 1 kHz, least over load
-     - 64.3 dB (50 mA)
-     - 63.7 dB (50 mA)
-     - 65.1 dB (50 mA)
+     - 64.4 dB (50 mA)
+     - 63.9 dB (50 mA)
+     - 65.2 dB (50 mA)
    * - PSRR at 100 kHz, least over load
-     - 45.8 dB (50 mA)
-     - 46.8 dB (50 mA)
-     - 44.7 dB (50 mA)
+     - 43.3 dB (50 mA)
+     - 44.3 dB (50 mA)
+     - 42.3 dB (50 mA)
    * - Phase margin, least over load
-     - 64.4° (50 mA)
-     - 60.9° (50 mA)
-     - 59.3° (30 µA)
+     - 72.4° (30 µA)
+     - 72.5° (10 µA)
+     - 66.4° (100 µA)
 
-Block parameters at 10 mA, from the same run:
+Block parameters at 10 mA, from the model bench of the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -574,12 +647,12 @@ Block parameters at 10 mA, from the same run:
      - fast
    * - EA g_m
      - 55.9 µS
-     - 46.5 µS
+     - 46.6 µS
      - 67.2 µS
    * - EA output resistance
-     - 271 MΩ
-     - 298 MΩ
-     - 200 MΩ
+     - 273 MΩ
+     - 319 MΩ
+     - 196 MΩ
    * - Buffer g_m
      - 507 µS
      - 631 µS
@@ -601,13 +674,13 @@ Block parameters at 10 mA, from the same run:
      - 5.91, 1.32 pF
      - 5.97, 1.42 pF
    * - R_z at 10 µA, at 10 mA
-     - 1.08, 0.36 MΩ
-     - 1.23, 0.38 MΩ
-     - 0.99, 0.32 MΩ
+     - 1.31, 0.28 MΩ
+     - 1.31, 0.30 MΩ
+     - 1.29, 0.26 MΩ
    * - Cc, Cf
-     - 31.7, 8.54 pF
-     - 35.4, 9.55 pF
-     - 28.1, 7.59 pF
+     - 31.5, 8.57 pF
+     - 35.3, 9.60 pF
+     - 28.0, 7.59 pF
    * - Divider ratio
      - 0.6667
      - 0.6667
@@ -622,6 +695,8 @@ topology is kept: an NMOS-input folded-cascode error amplifier, an NMOS common-s
 resistor R_N that drives the pass gate, triode MOS resistors that move the compensation zero with
 the load, a capacitive-feedback zero and pole pair across the divider, and a 1 µF ceramic output
 capacitor. The values differ and a few parts are added, for the reasons given in this section.
+Figures named here come from the sign-off run and the range run of ``.ci/run`` in a fresh clone of
+commit f4164ec unless a note is cited.
 
 Process and devices
 ~~~~~~~~~~~~~~~~~~~
@@ -629,9 +704,12 @@ Process and devices
 The original was designed in a BCD process and simulated with a 5 V input (section 4 of the paper).
 swaytrack is built on SKY130, and every active device is a ``g5v0d10v5`` transistor because the
 whole input range appears across the devices of every block. Resistors are the kit's ``res_high_po``
-and capacitors its ``cap_mim_m3_1`` MIM (about 2 fF/µm²). The paper does not say which resistor and
-capacitor types it uses. Two properties of the 5 V devices recur below. Their minimum length of
-0.5 µm sets the size of the pass device, and their 5.5 V rating sets the top of the input range.
+and capacitors its ``cap_mim_m3_1`` and ``cap_mim_m3_2`` MIM (about 2 fF/µm² each). Every large
+capacitor is a ``cap_mim_m3_1`` under a ``cap_mim_m3_2`` on the same two nodes, which halves its
+footprint. The two layers have the same density and corners in the kit's models. The paper does not
+say which resistor and capacitor types it uses. Two properties of the 5 V devices recur below. Their
+minimum length of 0.5 µm sets the size of the pass device and, through its drain-induced barrier
+lowering, the design of the tracking network. Their 5.5 V rating sets the top of the input range.
 
 Output, load and input range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -662,7 +740,7 @@ makes it somewhat larger in practice to keep it out of the linear region at heav
 (section 3). It gives no channel length. The load current here is six times lower, but the device is
 sized for 200 mV at the slow hot corner against the original's 400 mV, so its W/L is only about 3.3
 times smaller. Its gate capacitance is 7.3 pF at 10 mA (C_gs plus C_gd at tt, from the model bench
-of run A), where the paper gives a few tens of pF (section 3.1).
+of the sign-off run), where the paper gives a few tens of pF (section 3.1).
 
 The buffer is an NMOS common source (W/L = 20/1) into a PMOS diode made of two pass-device fingers,
 which the pass device mirrors at 165:1. R_N is 150 kΩ from VIN to PG. In the original, R_N lets the
@@ -681,38 +759,67 @@ In the paper the variable resistor is three triode devices (M9, M10 and M11), wh
 falls as the gate voltage of the buffer device M7 falls with rising load (section 3.1). No fixed
 resistor is described beside them, and no device sizes are given.
 
-swaytrack uses a single PMOS Mz of W/L = 250 (20 fingers of 12.5 µm, L = 1 µm) with its gate on PG,
-so it follows the source-gate voltage of the pass device. R_s of 400 kΩ is in series with Mz and
-R_fix of 3 MΩ is across the pair. R_z then runs from about 0.35 MΩ at 50 mA to 1 to 1.5 MΩ at 10 µA,
-and the zero 1/(2π R_z Cc) moves from 4.7 kHz at 10 µA to 14 kHz above 10 mA at tt (model bench of
-run A), below the crossover at every load rather than on the output pole. Unbounded, the resistance of Mz spans about 500:1 over the load range, where the
-loop needs about 15:1. R_fix bounds it at light load and R_s floors it at heavy load.
+In swaytrack Mz is four PMOS in series, each of W = 40 µm in four fingers of 10 µm at L = 0.5 µm, a
+W/L of 20 for the stack. Their gates sit on ``gz``, the tap of a divider of 100 kΩ and 4.9 MΩ from
+PG to VOUT, so Mz sees the source-gate voltage of the pass device raised by 2 % of PG − VOUT. R_s of
+300 kΩ is in series with Mz and R_fix of 3 MΩ is across the pair. R_fix bounds R_z at light load and
+with no load, and R_s floors it at heavy load. Over the three corners R_z runs from 0.25 to 0.30 MΩ
+at 50 mA to 1.30 to 1.38 MΩ at 10 µA, and over the range R_z at 10 µA stays within 1.02 to 1.65 MΩ.
+The zero 1/(2π R_z Cc) moves from 3.9 kHz at 10 µA to 18 kHz at 10 mA at tt (model bench), below
+the crossover at every load rather than on the output pole. The tracking network's own row
+``rz_light`` holds R_z at 10 µA within 0.9 to 1.8 MΩ, a factor of two centred on that spread. The
+window is the project's estimate and not a row of the specification.
 
-A string of long devices in series, as in the first network (two of W = 8 µm, L = 20 µm), stayed
+The first network was a string of long devices in series (two of W = 8 µm, L = 20 µm). It stayed
 above R_fix up to several milliamperes, so the zero stood still at mid loads and the phase margin
-fell to 23° to 48°. A single short device reaches R_fix at light load and tracks the load above it.
-Its width comes from the high-supply crossings. At 5.5 V and −40 °C the pass device needs less
-source-gate voltage for the same current, so Mz is weaker, R_z stays near R_fix and the crossover
-moves into the poles at EAO and PG (36.7° at 100 µA with W/L = 35). R_s is 400 kΩ because extraction
-adds 0.24 pF from Z to VSS (the bottom plates of Cc) and 87 fF from Z to ZR, and with 0.7 MΩ of R_z
-at 50 mA that node formed a pole near the crossover. R_fix is 3 MΩ because Mz already conducts at
-10 µA at 2.7 V, and the tracking network's own block row asks for 1 to 2 MΩ of R_z at 10 µA. The
-extracted phase margin at ss, −40 °C and 5.5 V is still short of 45° and the row stands in
-``signoff/pending`` (see ``doc/notes/crossing_phase_margin.rst``).
+fell to 23° to 48°. The network before the present one was a single PMOS of W/L = 250 at L = 1 µm
+with its gate on PG and R_s of 400 kΩ. It met the three sign-off corners, but over the range it gave
+26.8° at ff with low passives, 5.5 V, −40 °C and 100 µA on the extracted core
+(``doc/notes/range_starting_point.rst``). Mz works in weak inversion at light load, so its
+conductance follows its source-gate voltage exponentially, and two effects moved that voltage
+against the loop (``doc/notes/range_phase_margin.rst``):
 
-Mz, its replica and both R_fix strings return to ``vinf``, which is VIN through 2 MΩ with 10 pF to
-VSS (20 µs). The paper describes no such filter. A falling supply step draws ΔV / R_z out of Cc and
-its replica at once, and above the mirror's 4 µA a side the mirror cuts off, EAO falls and the pass
-device lets go of the load. With R_s of 400 kΩ and an unfiltered return, the 5.5 to 2.7 V step gave
-a 460.9 mV dip at the slow corner and 50 mA. No DC current flows in the filter, so ``vinf`` equals
-VIN at DC, and above about 8 kHz it is an AC ground as VIN was. The loop and the replica's
-cancellation are therefore unchanged (see ``doc/notes/line_step_dip.rst``).
+- The pass device has L = 0.5 µm. Its drain-induced barrier lowering lets it carry the same current
+  at about 16 mV less source-gate voltage per volt across it. An Mz with its gate on PG, at no drain
+  voltage of its own, saw only the lower drive, and R_z at 10 µA doubled from 2.7 to 5.5 V.
+- An Mz of L = 1 µm has a higher threshold than the pass device, and the difference weighs more in
+  the cold. Mz was weakest at −40 °C, where the weak-inversion g_m of the input pair, the buffer
+  and the pass device make the loop gain highest.
+
+The present Mz has the pass device's L, so it shares its threshold and temperature behaviour and
+grows stronger in the cold. The divider raises its source-gate voltage by about 56 mV more at 5.5 V
+than at 2.7 V, which cancels the pass device's loss of drive. The divider ends on VOUT rather than
+VSS. A divider to VSS drew 2.5 µA from PG at 5.5 V, which left the buffer's NMOS with under 1 µA and
+took the crossover down to 0.6 to 1.9 kHz. Ended on VOUT it draws at most 0.7 µA. Four devices in
+series give the replica 80 µm² of gate to match. R_s is 300 kΩ because R_z forms a pole with the
+parasitic capacitance of Z and EAO (in the sign-off run's extracted netlist, 0.13 pF from Z to VSS
+and 44 fF from Z to ZR). At 50 mA, 5.5 V and −40 °C that pole came near the 0.5 MHz crossover, and
+in the schematic runs of ``doc/notes/range_phase_margin.rst`` the least phase margin rose from 52°
+with 400 kΩ to 62° with 300 kΩ. The range run gives at least 62.4° (fs, low passives, 2.7 V, 85 °C,
+100 µA) and 64.0° at 5.5 V and −40 °C.
+
+Mz, its replica and both R_fix strings return to ``vinf``, which is VIN through 400 kΩ with 10 pF to
+VSS. The paper describes no such filter. A falling supply step draws ΔV / R_z out of Cc and its
+replica at once, and above the mirror's 4 µA a side the mirror cuts off, EAO falls and the pass
+device lets go of the load. In an earlier network with R_s of 400 kΩ and an unfiltered return, the
+5.5 to 2.7 V step gave a 460.9 mV dip at the slow corner and 50 mA
+(``doc/notes/line_step_dip.rst``). No DC current flows in the filter, so ``vinf`` equals VIN at DC,
+and above about 40 kHz it is an AC ground as VIN is. The loop and the replica's cancellation are
+therefore unchanged. The filter was first 2 MΩ. Cc and its copy have no DC path except through it,
+so every change of VIN recharges 60 pF through the filter, and Mz's drive is off by VIN − ``vinf``
+until it has. With 2 MΩ that difference was still 1.0 to 1.4 V 200 µs after a 10 µs ramp to 5.5 V,
+and a load step there rang the loop at about 450 kHz. With 400 kΩ it is at most 0.38 V at 200 µs and
+12 mV at 400 µs, and the step rings for at most two cycles of under 1 mV
+(``doc/notes/supply_filter_lag.rst``). The line step moves the output by at most 17.5 mV in the
+sign-off run.
 
 Cc is 30 pF from EAO to Z, and the replica has its own 30 pF from EAX to ZR. The paper does not give
 its compensation capacitor. The plan had about 10 pF. It was raised to hold the zero under the
-crossover at 10 µA, 2.7 V and 85 °C, where R_z is lowest. Note that MIM capacitance, most of it Cc
-and its copy, takes about 49,000 µm² of the drawn core, which exceeds the planned 200 × 200 µm and
-is listed in ``signoff/pending``.
+crossover at 10 µA, 2.7 V and 85 °C, where R_z of an earlier network was lowest. Each is three
+``cap_mim_m3_1`` devices under three ``cap_mim_m3_2`` devices, with Z on both outer plates and EAO
+(or EAX) on the metal4 between them. The loop needs 98 pF of MIM in all (Cc and its copy, the soft
+start's 20 pF, the filter's 10 pF and Cf), which keeps the drawn core above its area goal even
+stacked (see Open items).
 
 The replica branch is a matched copy of Mz, R_s, R_fix and Cc from ``vinf`` into EAX, the input of
 the EA's cascode mirror. Because Cc returns to the supply through Mz and R_fix, ripple flows through
@@ -746,8 +853,8 @@ an input W/L of about 5, to keep the cascode's output impedance from hurting sta
 the next stage (section 3). swaytrack has a 6 µA tail (three unit sinks of the bias) and two 7 µA
 folding sources, which leave 4 µA in each side of the wide-swing cascode mirror. The input devices
 are 60/2 µm (120 µm² each) and sit near weak inversion. The plan asked for a g_m near 90 µS, and the
-model bench of run A measures 56 µS from FB to EAO at tt. The area keeps the offset inside the
-untrimmed accuracy budget, and the low overdrive leaves headroom for a single tail device at
+model bench of the sign-off run measures 56 µS from FB to EAO at tt. The area keeps the offset inside
+the untrimmed accuracy budget, and the low overdrive leaves headroom for a single tail device at
 a 1.2 V common mode at the slow corner.
 
 The tail is 6 µA because the PSRR of the Cc path scales with g_m,ea / Cc, and a 4 µA tail left 1 kHz
@@ -758,6 +865,15 @@ because the input pair's g_m and the capacitance at EAO both doubled. Folding so
 left the gain at 65.9 dB at the fast corner, against the 70 dB that the buffer needs. The 0.2 µA
 bleed that holds EAO low during the soft start is cascoded, because a plain device took 2.1 dB of
 gain at ff and 85 °C (see ``doc/notes/ea_gain_bleed.rst``).
+
+Each PMOS cascode sits in an n-well of its own, tied to its source. At 5.5 V the cascode on EAO has
+about 4.2 V across it, where its impact ionization current rises steeply with the drain voltage.
+With the wells on VIN that current reached EAO from VIN without passing the cascode's source, and
+the gain fell to 67.2 dB at sf with high passives, 5.5 V and 85 °C. With the well on the source the
+current is drawn through the folding node, where the cascode holds it like its own channel current
+(``doc/notes/ea_gain_range.rst``). The gain is now at least 80.5 dB over the range (ff, high
+passives, 2.7 V, 85 °C) and 81.9 dB at the three corners (``signoff run
+signoff/swaytrack_ea.toml`` in the same ``.ci/run``).
 
 Soft start and reset
 ~~~~~~~~~~~~~~~~~~~~
@@ -784,8 +900,10 @@ Published figures
 The table sets the figures that the paper publishes beside those of swaytrack. The original's
 figures are simulated at the tt corner, 5 V and 25 °C unless the cell says otherwise. Its results
 table (Table 2) is cited by the text, but its body is missing from the available copy, so the
-sources are the sections of the text. swaytrack's figures are held to the specification at every
-corner, so the two columns differ in conditions as well as in design.
+sources are the sections of the text. swaytrack's figures are held to the specification at the
+three sign-off corners, and its phase margin and PSRR over the whole range, so the two columns
+differ in conditions as well as in design. The swaytrack figures that the specification does not
+set are extracted, from the run that the source cell names.
 
 .. list-table::
    :header-rows: 1
@@ -804,8 +922,8 @@ corner, so the two columns differ in conditions as well as in design.
    * - Output voltage
      - 3.3 V
      - sections 4.3 and 5
-     - 1.7952 V at 10 mA (tt)
-     - run A
+     - 1.7953 V at 10 mA (tt)
+     - sign-off run
    * - Maximum load current
      - 300 mA
      - sections 4.3 and 5
@@ -814,77 +932,80 @@ corner, so the two columns differ in conditions as well as in design.
    * - Quiescent current
      - 25 µA
      - sections 4.3 and 5
-     - 28.3 µA (tt, no load)
-     - run A
+     - 27.9 µA (tt, no load)
+     - sign-off run
    * - Dropout at maximum load
      - 400 mV, the value the pass device is sized for
      - section 3
-     - 234.7 mV worst (slow, 85 °C), 155.7 and 219.7 mV at tt
-     - run A
+     - 235.3 mV worst (slow, 85 °C), 155.8 and 220.3 mV at tt
+     - sign-off run
    * - Least phase margin over load
      - about 58°, at 30 mA
      - section 4.1
-     - 60.3° at tt and 58.6° over the corners, both at 50 mA
-     - run A
+     - 71.1° at tt (30 µA), 65.6° over the corners (fast, 100 µA) and 62.4° over the range (fs, low
+       passives, 2.7 V, 85 °C, 100 µA)
+     - sign-off run, range run
    * - PSRR at low frequency, 10 mA
      - 94 dB (93 dB in the summary closing section 4.3)
      - section 4.2
-     - 106.5 dB at 10 Hz (tt, 3.3 V)
-     - run A, model bench
+     - 106.6 dB at 10 Hz (tt, 3.3 V)
+     - sign-off run, model bench
    * - PSRR at 1 kHz, 10 mA
      - 93 dB
      - section 4.2
      - 66.6 dB (tt)
-     - run A
+     - sign-off run
    * - PSRR at 10 kHz, 10 mA
      - 79 dB
      - section 4.2
-     - 51.0 dB (tt)
-     - run A
+     - 49.4 dB (tt)
+     - sign-off run, psrr bench
    * - PSRR at 1 kHz, 10 mA, over process corners
      - 81 dB
      - section 5
-     - 64.8 dB least
-     - run A
+     - 64.9 dB least over the corners (slow), 62.5 dB over the range
+     - sign-off run, range run
    * - PSRR at 10 kHz, 10 mA, over process corners
      - 74 dB
      - section 5
-     - 49.5 dB least (slow, 2.7 V)
-     - run A, psrr bench
+     - 47.5 dB least (slow, 2.7 V)
+     - sign-off run, psrr bench
    * - Output excursion for a full load step
      - about 48 mV, 1 µA to 300 mA
      - section 4.3
-     - 31.5 mV, 100 µA to 50 mA in 1 µs (tt)
-     - run A
+     - 37.4 mV, 100 µA to 50 mA in 1 µs (tt)
+     - sign-off run
    * - Recovery after that step
      - within 12 µs, to about 1.4 mV from 3.3 V
      - section 4.3
-     - 9.8 µs to within 1 % (tt)
-     - run A
+     - 10.4 µs to within 1 % (tt)
+     - sign-off run
    * - Output excursion for a full load step, over PVT
      - at most 80 mV
      - sections 4.3 and 5
-     - 32.3 mV at most
-     - run A
+     - 38.2 mV at most
+     - sign-off run
    * - Recovery after that step, over PVT
      - within 20 µs
      - sections 4.3 and 5
-     - 11.6 µs at most
-     - run A
+     - 12.3 µs at most
+     - sign-off run
    * - Output error after that step, over PVT
      - under 1 %
      - section 4.3
-     - within 1 % after 11.6 µs
-     - run A
+     - within 1 % after 12.3 µs
+     - sign-off run
 
 Layout
 ------
 
 The EA, the buffer and the tracking network are drawn by the Magic scripts in ``layout/`` from the
 kit's device generators. The bias, the pass device and the divider are not drawn yet, and neither is
-the top level. The areas are the ``area_um2`` figures of each block's own sign-off configuration in
-``.ci/run`` on commit 93540d9 (a fresh clone), where DRC and LVS pass and the extracted netlists feed
-every simulation above.
+the top level. The areas are the ``area_um2`` figures of each block's own sign-off configuration
+(``signoff/swaytrack_ea.toml``, ``swaytrack_buf.toml`` and ``swaytrack_trk.toml``) in ``.ci/run`` in
+a fresh clone of commit f4164ec, where DRC and LVS pass and each ends SIGNOFF PASS. The sizes are the
+bounding boxes of the GDS files that the same run built, and its extracted netlists feed every
+simulation above.
 
 .. list-table::
    :header-rows: 1
@@ -895,17 +1016,23 @@ every simulation above.
      - Area
      - Picture
    * - ``swaytrack_ea``
-     - 128.06 × 175.10 µm
-     - 22,425 µm²
+     - 137.915 × 114.305 µm
+     - 15,764 µm²
      - ``swaytrack_ea.png``
    * - ``swaytrack_buf``
-     - 13.79 × 35.14 µm
+     - 13.790 × 35.145 µm
      - 485 µm²
      - ``swaytrack_buf.png``
    * - ``swaytrack_trk``
-     - 442.43 × 144.00 µm
-     - 63,709 µm²
+     - 299.280 × 144.615 µm
+     - 43,280 µm²
      - ``swaytrack_trk.png``
+
+Every MIM capacitor of the tracking network and the EA's soft-start capacitor are stacked, a
+``cap_mim_m3_1`` device under a ``cap_mim_m3_2`` device. On those GDS files the MIM covers about
+5,300 µm² of the EA and 20,000 µm² of the tracking network. In the EA the halves of the two PMOS
+cascodes keep their abba order in three n-wells (``f1``, ``f2``, ``f1``), each with its own guard
+ring tapped to its source, while the folding sources share a well on VIN.
 
 .. image:: swaytrack_ea.png
 .. image:: swaytrack_buf.png
@@ -914,8 +1041,19 @@ every simulation above.
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. The phase margin at ss, −40 °C and 5.5 V is 42.1° on the
-extracted netlists against 45° (61.1° on the schematic), with three recorded attempts in
-``doc/notes/attempts/``. The EA's gain falls to 69.08 dB and R_z at 10 µA leaves its 1 to 2 MΩ
-window at some crossing corners (``doc/crossings.rst``, schematic), and the drawn core takes
-86,619 µm² against a 200 × 200 µm budget.
+``signoff/pending`` lists what is not met. In the sign-off run every row of
+``signoff/swaytrack.toml`` and ``signoff/swaytrack_range.toml`` is met, and the main configuration
+ends SIGNOFF OPEN on its one goal.
+
+- Core area. The goal ``core_area_um2``, the sum of the three drawn cells' ``area_um2``, is at most
+  40,000 µm², the architecture's 200 × 200 µm. The drawn core takes 59,529 µm² (15,764, 485 and
+  43,280 µm²) with the large capacitors stacked. The loop needs 98 pF of MIM (Cc and its copy of
+  30 pF each, the soft start's 20 pF, the filter's 10 pF and Cf's 8 pF), about 24,500 µm² even
+  stacked, and about 14 MΩ of ``res_high_po`` in the drawn blocks.
+- Reverse current. Nothing blocks the discharge of the output into VIN when the input is removed
+  (see Input below the output).
+- Model above 50 kHz. The model's PSRR reads 1.5 to 1.9 dB under that of the transistors at 100 kHz
+  and up to 7.1 dB under it near 400 kHz (see Curves). Its 100 kHz figures are therefore
+  conservative.
+- Undrawn blocks. The bias, the pass device, the divider and the top level are not drawn, so they
+  are simulated as schematic with estimated wire loads.
