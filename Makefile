@@ -105,14 +105,10 @@ crossings: layout
 	signoff sim crossings/swaytrack_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # reverse current with the input pulled to 0 V
-# no row judges this bench, so the figures are read from the run logs when the table is empty
+# no row judges this bench, so its table is empty and the figures are read from the run logs
 .PHONY: reverse
 reverse: layout
 	signoff sim signoff/swaytrack.toml reverse --corner tt,slow,fast --at iload=10u,50m --samples 0 -j $(JOBS) --out build/reverse
-	@if sed -n 3p build/reverse/spec/table.md 2>/dev/null | grep -q .; then \
-	  cat build/reverse/spec/table.md; \
-	else \
-	  for run in build/reverse/spec/reverse/*/; do \
-	    echo "$$(basename $$run): $$(grep -E '^(irev_peak_ma|vrev_peak_v) = ' $$run/run.log | tr '\n' ' ')"; \
-	  done; \
-	fi
+	@for run in build/reverse/spec/reverse/*/; do \
+	  echo "$$(basename $$run): $$(grep -E '^(irev_peak_ma|vrev_peak_v) = ' $$run/run.log | tr '\n' ' ')"; \
+	done
