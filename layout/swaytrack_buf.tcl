@@ -1,12 +1,6 @@
 source layout/draw.tcl
 cd build/layout/swaytrack_buf
 
-proc pin {name index x1 y1 x2 y2} {
-    rect metal1 $x1 $y1 $x2 $y2
-    label $name c metal1
-    port make $index
-}
-
 # diode: two 20 um fingers, drain in the middle, gate contacts on top only
 set diode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
     w 20 l 0.5 nf 2 topc 1 botc 0]
@@ -81,10 +75,10 @@ rect metal1 -2.1 [expr {$yn - 6.125}] [expr {$xr + 0.7}] [expr {$yn - 5.695}]
 rect metal1 [expr {$xr - 0.7}] [expr {$yn - 6.125}] [expr {$xr + 0.7}] [expr {$yr - 10.925}]
 
 # ports
-pin vin 1 -1.6 [expr {$yp + 10.72}] -1.0 [expr {$yp + 11.12}]
-pin vss 2 -2.1 [expr {$yn - 6.125}] -1.5 [expr {$yn - 5.695}]
-pin eao 3 -2.6 [expr {$yn - 5.235}] -2.2 [expr {$yn - 5.005}]
-pin pg 4 -0.115 6.0 0.115 6.4
+pin vin metal1 -1.6 [expr {$yp + 10.72}] -1.0 [expr {$yp + 11.12}] 1
+pin vss metal1 -2.1 [expr {$yn - 6.125}] -1.5 [expr {$yn - 5.695}] 2
+pin eao metal1 -2.6 [expr {$yn - 5.235}] -2.2 [expr {$yn - 5.005}] 3
+pin pg metal1 -0.115 6.0 0.115 6.4 4
 
 save swaytrack_buf
 writeall force

@@ -1,21 +1,8 @@
+source layout/draw.tcl
 set out build/layout/swaytrack_ea
 file mkdir $out
 cd $out
 snap internal
-
-# geometry helpers, coordinates in um
-
-proc u {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
-        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # vias are painted after all wires, so that no later wire paints over a cut
 set cuts {}
@@ -25,26 +12,18 @@ proc via3 {x y} { lappend ::cuts [list via3 $x $y] }
 proc via4 {x y} { lappend ::cuts [list via4 $x $y] }
 proc mcon {x y} { lappend ::cuts [list mcon $x $y] }
 
+# pads and cut half widths of this block's vias
+array set pads {mcon {0 0.2} via1 {0.22 0.22} via2 {0.25 0.25} via3 {0.3 0.3} via4 {0.6 0.8}}
+array set cut_half {mcon 0.085 via1 0.13 via2 0.16 via3 0.2 via4 0.6}
+
 proc paint_cuts {} {
     foreach cut $::cuts {
         lassign $cut kind x y
-        switch $kind {
-            mcon { square metal1 $x $y 0.2 }
-            via1 { square metal1 $x $y 0.22; square metal2 $x $y 0.22 }
-            via2 { square metal2 $x $y 0.25; square metal3 $x $y 0.25 }
-            via3 { square metal3 $x $y 0.3; square metal4 $x $y 0.3 }
-            via4 { square metal4 $x $y 0.6; square metal5 $x $y 0.8 }
-        }
+        via_pads $kind $x $y {*}$::pads($kind)
     }
     foreach cut $::cuts {
         lassign $cut kind x y
-        switch $kind {
-            mcon { square viali $x $y 0.085 }
-            via1 { square via1 $x $y 0.13 }
-            via2 { square via2 $x $y 0.16 }
-            via3 { square via3 $x $y 0.2 }
-            via4 { square via4 $x $y 0.6 }
-        }
+        via_cut $kind $x $y $::cut_half($kind)
     }
 }
 
@@ -116,10 +95,6 @@ proc makecell {device args} {
     return $cell
 }
 
-proc place {cell x y} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    getcell $cell child 0 0
-}
 
 # one-finger mos centred at (x, y), source on the left strip unless flipped
 proc mos {kind w l x y {flip 0}} {
@@ -159,11 +134,6 @@ proc gate_pin {dev dir} {
     return [list [dict get $dev x] $y]
 }
 
-proc label_on {name layer x y} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    label $name c $layer
-    port make
-}
 
 load swaytrack_ea
 cellname delete (UNNAMED)
@@ -220,7 +190,7 @@ rect metal1 [expr {[dict get $dev(mt1) x] - 1.98}] [expr {$gate - 0.115}] \
     [expr {[dict get $dev(mb2) x] + 0.15}] [expr {$gate + 0.115}]
 rect metal1 [expr {[dict get $dev(mb2) x] - 0.15}] [expr {$gate - 0.115}] \
     [expr {[dict get $dev(mb2) x] + 0.15}] [dict get $dev(mb2) gbot]
-label_on nb metal1 [dict get $dev(mt2) x] $gate
+pin nb metal1 [dict get $dev(mt2) x] $gate [dict get $dev(mt2) x] $gate
 
 foreach {name drain} {
     mt1 tail mt2 tail mt3 tail
@@ -518,12 +488,12 @@ check_runs
 
 # labels just inside each track's left end, clear of its vias
 foreach {net channel} {vin high pb high vss low vref low fb low eao low eax low pc low nc low} {
-    label_on $net metal3 [expr {[lindex [lsort -real $reach($channel,$net)] 0] - 0.4}] $track($channel,$net)
+    set x [expr {[lindex [lsort -real $reach($channel,$net)] 0] - 0.4}]
+    pin $net metal3 $x $track($channel,$net) $x $track($channel,$net)
 }
 foreach net {ssn rst} {
     set x [expr {[lindex [lsort -real $reach(low,$net)] 0] - 0.4}]
-    box values [u $x] [u $track(low,$net)] [u $x] [u $track(low,$net)]
-    label $net c metal3
+    tag $net metal3 $x $track(low,$net) $x $track(low,$net)
 }
 
 paint_cuts

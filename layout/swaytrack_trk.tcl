@@ -1,38 +1,6 @@
 source layout/draw.tcl
 cd build/layout/swaytrack_trk
 
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-proc tag {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc via4 {x y} {
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
-
 # metal1 riser from a point up or down to a level, with a via1 pad there
 proc riser {x y0 level width} {
     set half [expr {$width / 2.0}]
@@ -41,7 +9,7 @@ proc riser {x y0 level width} {
     } else {
         rect metal1 [expr {$x - $half}] $level [expr {$x + $half}] $y0
     }
-    via1 $x $level
+    via via1 $x $level
 }
 
 # metal2 bar along a level
@@ -230,7 +198,7 @@ proc mim_column {xc w sign end} {
     set xs [expr {$xc + $sign * ($w / 2.0 + 1.4)}]
     set xv [expr {$xs + $sign * 0.33}]
     set yv [expr {$end * ($half_height + 0.39)}]
-    via4 $xv $yv
+    via via4 $xv $yv
 
     # the bar covers the end of the last top plate, so that metal5 leaves no notch there
     set xp [expr {$xc - $sign * ($w / 2.0 - 0.28)}]
@@ -249,19 +217,19 @@ set xs_cv [mim_column $x_cv $w_cv 1 1]
 # vinf plate over the top to the riser beside the array, which runs down to the mos row
 rect metal4 [expr {$x_cv - 0.26}] $half_height [expr {$x_cv + 0.26}] 70.5
 rect metal4 [expr {$x_cv - 0.26}] 69.5 [expr {$x_filter + 0.3}] 70.5
-via3 $x_filter 70.0
+via via3 $x_filter 70.0
 rect metal3 [expr {$x_filter - 0.3}] [expr {$level_vinf_low - 0.3}] [expr {$x_filter + 0.3}] 70.3
-via2 $x_filter $level_vinf
-via2 $x_filter $level_vinf_low
+via via2 $x_filter $level_vinf
+via via2 $x_filter $level_vinf_low
 bar $x_filter [segment_x 55] $level_vinf
 bar $x_filter [lindex [lsort -real [dict get $span vinf]] end] $level_vinf_low
 tag vinf metal2 [expr {[segment_x 53] - 0.16}] [expr {$level_vinf - 0.16}] \
     [expr {[segment_x 55] + 0.16}] [expr {$level_vinf + 0.16}]
 
 # vss plates to the ring at mid height, under the vinf riser
-via2 $xs_cv 0
+via via2 $xs_cv 0
 bar $xs_cv $ring_left 0
-via1 $ring_left 0
+via via1 $ring_left 0
 
 # cc and its copy, two columns each of 30.6 x 25 um units, interleaved a b a b
 # the copy's columns are mirrored, so that neighbouring columns face strip to strip
@@ -286,8 +254,8 @@ set xs_cf [mim_column $x_cf $w_cf 1 1]
 # zr takes the inner riser, so that z and not zr runs beside the first column's middle plate
 bar [segment_x 112] $x_z $level_z
 bar [segment_x 113] $x_zr $level_zr
-via2 $x_z $level_z
-via2 $x_zr $level_zr
+via via2 $x_z $level_z
+via via2 $x_zr $level_zr
 rect metal3 [expr {$x_z - 0.3}] [expr {$level_z - 0.3}] [expr {$x_z + 0.3}] 68.2
 rect metal3 [expr {$x_zr - 0.3}] -68.2 [expr {$x_zr + 0.3}] [expr {$level_zr + 0.3}]
 
@@ -298,7 +266,7 @@ foreach side {1 -1} first {0 1} plate_net {eao eax} bottom_net {z zr} x_wire [li
         set x [lindex $columns $i]
         set xs [lindex $strips $i]
         rect metal4 [expr {$xs - 0.26}] [expr {$side * $half_height}] [expr {$xs + 0.26}] [expr {$side * 68.2}]
-        via3 $xs [expr {$side * 67.7}]
+        via via3 $xs [expr {$side * 67.7}]
         rect metal4 [expr {$x - 0.26}] [expr {$side * $half_height}] [expr {$x + 0.26}] [expr {$side * 70.5}]
     }
     set x_far [lindex $strips [expr {$first + 2}]]
@@ -311,8 +279,8 @@ foreach side {1 -1} first {0 1} plate_net {eao eax} bottom_net {z zr} x_wire [li
 
 # vout from the divider over the top to cf
 bar [segment_x 49] $x_cf $level_vout
-via2 $x_cf $level_vout
-via3 $x_cf $level_vout
+via via2 $x_cf $level_vout
+via via3 $x_cf $level_vout
 rect metal4 [expr {$x_cf - 0.26}] $half_height [expr {$x_cf + 0.26}] 72.5
 
 # ports
