@@ -248,27 +248,12 @@ set x [expr {[dict get $dev(mt1) x] - 2.815}]
 via1 $x $rail
 hook low vss $x $rail
 
-# soft-start resistor, 0.35 x 1500 um high-po as one snake of 42 segments
-set snake [makecell res_high_po_0p35 w 0.35 l 35.65 nx 42 snake 1]
-lassign $bbox($snake) bx1 by1 bx2 by2
-set half_w [expr {$bx2 / 200.0}]
-set half_h [expr {$by2 / 200.0}]
-set xs $half_w
-set ys [expr {$yband + $half_h}]
-place $snake $xs $ys
-set pitch_seg 0.83
-set end [expr {20.5 * $pitch_seg}]
-set yend [expr {$ys - 35.65 / 2.0 + 1.08}]
-foreach {side net} {-1 vref 1 ssn} {
-    set x [expr {$xs + $side * $end}]
-    mcon $x $yend
-    via1 $x $yend
-    hook low $net $x $yend
-}
-set xcorridor [expr {2.0 * $half_w + 1.5}]
+# corridor left of the input pair for the soft-start resistor's ends, the vss link between the
+# channels and the ssn drop from the capacitor
+set xcorridor 3.4
 
 # input pair, 60/2 each as halves of 30/2, common centroid abba between two dummies
-set x [expr {2.0 * $half_w + 3.0 + 2.14}]
+set x [expr {$xcorridor + 1.5 + 2.14}]
 set yb [expr {$yband + 16.29}]
 foreach {name gnet dnet flip} {
     md1 vss vss 0  m1a ssn f1 0  m2a fb f2 0  m2b fb f2 1  m1b ssn f1 1  md2 vss vss 1
@@ -411,7 +396,7 @@ lappend reach(low,rst) [expr {$xr - 2.5}]
 set ycr_top [expr {$ycr + $by2 / 200.0}]
 
 # upper channel
-set band_top [expr {max($yband + 2.0 * $half_h, $yb + 16.29, $yc + 8.485, $ycr_top)}]
+set band_top [expr {max($yb + 16.29, $yc + 8.485, $ycr_top)}]
 set y [expr {$band_top + 1.5}]
 foreach net {vin f1 f2 pb} {
     set track(high,$net) $y
@@ -428,14 +413,14 @@ hook high vss $xcorridor $track(low,vss)
 via2 $xcorridor $track(low,vss)
 lappend reach(low,vss) $xcorridor
 
-# soft-start capacitor, 20 pF as four columns of m3_1 under m3_2, with vss on metal3 and metal5
+# soft-start capacitor, 15 pF as three columns of m3_1 under m3_2, with vss on metal3 and metal5
 # and ssn on the metal4 between them
 # the upper plate is 2.4 um narrower, so that its metal4 plate and contact keep 0.4 um (met4.5b)
 # from the metal4 tap of the lower plate, and the lower top-plate contact is cut back to lie
 # inside the upper plate (cap2m.8)
-set width_low 31.6
+set width_low 34.9
 set width_high [expr {$width_low - 2.4}]
-set length 41.1
+set length 36.7
 set pitch_cap [expr {$width_low + 3.06}]
 set cs_low [makecell cap_mim_m3_1 w $width_low l $length nx 1 ny 1 ccov +90]
 set cs_high [makecell cap_mim_m3_2 w $width_high l $length nx 1 ny 1]
@@ -446,7 +431,7 @@ set cap_bot [expr {$plate_bot + 0.2}]
 set cap_top [expr {$cap_bot + $length}]
 set ym [expr {$cap_bot + $length / 2.0}]
 set columns {}
-for {set i 0} {$i < 4} {incr i} {
+for {set i 0} {$i < 3} {incr i} {
     set left [expr {0.25 + $i * $pitch_cap}]
     place $cs_low [expr {$left - $low_left}] $ym
     place $cs_high [expr {$left - $high_left}] $ym
@@ -480,6 +465,33 @@ foreach left $columns {
     via4 $x $bar
     via3 [expr {$x + 1.3}] $bar
 }
+
+# soft-start resistor, 0.35 x 2000 um high-po as one snake of 56 segments under the metal3 plate
+# The vref end leaves below the snake, so that no other net runs over the resistor body.
+set segments 56
+set segment_length 35.66
+set snake [makecell res_high_po_0p35 w 0.35 l $segment_length nx $segments snake 1]
+lassign $bbox($snake) bx1 by1 bx2 by2
+set half_w [expr {$bx2 / 200.0}]
+set half_h [expr {$by2 / 200.0}]
+set yroute [expr {$track(high,vss) + 0.9}]
+set xs [expr {$first + $half_w}]
+set ys [expr {$yroute + 0.5 + $half_h}]
+place $snake $xs $ys
+set end [expr {($segments / 2 - 0.5) * 0.83}]
+set yend [expr {$ys - $segment_length / 2.0 + 1.08}]
+foreach side {-1 1} {
+    set x [expr {$xs + $side * $end}]
+    mcon $x $yend
+    via1 $x $yend
+}
+set x [expr {$xs - $end}]
+hook low ssn $x $yend
+set xvref [expr {$x + 1.15}]
+set x [expr {$xs + $end}]
+m2 vref $x $yend $x $yroute
+m2 vref $x $yroute $xvref $yroute
+hook low vref $xvref $yroute
 
 # wiring
 run_hooks

@@ -1,15 +1,20 @@
 .subckt swaytrack_ea vin vss vref fb eao eax nb pb pc nc
 
-* soft start, 1.5 MOhm and 20 pF, tau 30 us
+* soft start, 2 MOhm and 15 pF, tau 30 us
+* A quarter less capacitance for the area budget. The larger resistor keeps the line-step kick
+* through the pair's overlap capacitance near 4 mV, where 3 MOhm with 10 pF would double it.
 XRS1 vref ss1 vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRS2 ss1 ss2 vss sky130_fd_pr__res_high_po w=0.35 l=500
-XRS3 ss2 ssn vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRS3 ss2 ss3 vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRS4 ss3 ssn vss sky130_fd_pr__res_high_po w=0.35 l=500
 * m3_1 under m3_2 with vss on the outer plates (metal3 and metal5), so ssn on the metal4
-* between them faces no substrate
-XCS1 ssn vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=41.1
-XCS2 ssn vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=41.1
-XCS3 vss ssn sky130_fd_pr__cap_mim_m3_2 w=58.4 l=41.1
-XCS4 vss ssn sky130_fd_pr__cap_mim_m3_2 w=58.4 l=41.1
+* between them faces no substrate, and the resistor lies under the metal3 plate
+XCS1 ssn vss sky130_fd_pr__cap_mim_m3_1 w=34.9 l=36.7
+XCS2 ssn vss sky130_fd_pr__cap_mim_m3_1 w=34.9 l=36.7
+XCS3 ssn vss sky130_fd_pr__cap_mim_m3_1 w=34.9 l=36.7
+XCS4 vss ssn sky130_fd_pr__cap_mim_m3_2 w=32.5 l=36.7
+XCS5 vss ssn sky130_fd_pr__cap_mim_m3_2 w=32.5 l=36.7
+XCS6 vss ssn sky130_fd_pr__cap_mim_m3_2 w=32.5 l=36.7
 
 * soft-start reset
 * rst follows a vin rise through XCR and is held up by a weak always-on pmos string until a unit
