@@ -32,12 +32,8 @@ XRF4 rf3 z vss sky130_fd_pr__res_high_po w=0.35 l=750
 * cc, 30 pF
 * holds the zero under the crossover at 10 uA, 2.7 V and 85 C, where r_z is lowest
 * stacked, z on the m3_1 bottom plate and on the m3_2 top plate, eao on the metal4 between
-XCC1 eao z sky130_fd_pr__cap_mim_m3_1 w=51 l=50
-XCC2 eao z sky130_fd_pr__cap_mim_m3_1 w=51 l=50
-XCC3 eao z sky130_fd_pr__cap_mim_m3_1 w=51 l=50
-XCC4 z eao sky130_fd_pr__cap_mim_m3_2 w=50 l=48.872
-XCC5 z eao sky130_fd_pr__cap_mim_m3_2 w=50 l=48.872
-XCC6 z eao sky130_fd_pr__cap_mim_m3_2 w=50 l=48.872
+XCC1 eao z sky130_fd_pr__cap_mim_m3_1 w=60.82 l=125
+XCC2 z eao sky130_fd_pr__cap_mim_m3_2 w=59.22 l=124.6
 
 * replica into the mirror input, cancels the supply ripple that cc brings to eao
 XMZR1 zmr gz zmr1 vinf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -50,16 +46,13 @@ XRFR1 vinf rfr1 vss sky130_fd_pr__res_high_po w=0.35 l=750
 XRFR2 rfr1 rfr2 vss sky130_fd_pr__res_high_po w=0.35 l=750
 XRFR3 rfr2 rfr3 vss sky130_fd_pr__res_high_po w=0.35 l=750
 XRFR4 rfr3 zr vss sky130_fd_pr__res_high_po w=0.35 l=750
-XCCR1 eax zr sky130_fd_pr__cap_mim_m3_1 w=51 l=50
-XCCR2 eax zr sky130_fd_pr__cap_mim_m3_1 w=51 l=50
-XCCR3 eax zr sky130_fd_pr__cap_mim_m3_1 w=51 l=50
-XCCR4 zr eax sky130_fd_pr__cap_mim_m3_2 w=50 l=48.872
-XCCR5 zr eax sky130_fd_pr__cap_mim_m3_2 w=50 l=48.872
-XCCR6 zr eax sky130_fd_pr__cap_mim_m3_2 w=50 l=48.872
+XCCR1 eax zr sky130_fd_pr__cap_mim_m3_1 w=60.82 l=125
+XCCR2 zr eax sky130_fd_pr__cap_mim_m3_2 w=59.22 l=124.6
 
 * cf across r1, 8 pF, zero near 100 kHz
-XCF1 vout fb sky130_fd_pr__cap_mim_m3_1 w=50 l=41.75
-XCF2 fb vout sky130_fd_pr__cap_mim_m3_2 w=50 l=39.114
+* vout on the outer plates, so that the divider below them faces a quiet node
+XCF1 fb vout sky130_fd_pr__cap_mim_m3_1 w=16.6 l=125
+XCF2 vout fb sky130_fd_pr__cap_mim_m3_2 w=15.8 l=124.6
 
 * supply filter for both branches, 400 kOhm and 10 pF
 * A falling vin draws dv/r_z out of cc and its replica at once, and above the mirror's 4 uA the
@@ -70,7 +63,7 @@ XCF2 fb vout sky130_fd_pr__cap_mim_m3_2 w=50 l=39.114
 * 0.4 V at 200 us and 12 mV at 400 us, and keeps the line step within 20 mV.
 XRV1 vin rv1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRV2 rv1 vinf vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCV1 vinf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=51.5
-XCV2 vss vinf sky130_fd_pr__cap_mim_m3_2 w=50 l=48.708
+XCV1 vinf vss sky130_fd_pr__cap_mim_m3_1 w=20.47 l=125
+XCV2 vss vinf sky130_fd_pr__cap_mim_m3_2 w=19.67 l=124.6
 
 .ends swaytrack_trk
