@@ -298,3 +298,61 @@ rather than the small Mz, the cascode wells, and the stacking, whose two MIM lay
 density and corners in the kit's models. It noted that the pass device's 20 µm fingers and Mz's
 10 µm fingers fall in different model bins, about 10 mV apart in threshold. That offset is part of
 the simulated design, which sizes Mz on it, and was not changed.
+
+Review of the core area
+-----------------------
+
+The drawn EA, buffer and tracking network took 59,529 µm² against the architecture's 40,000 µm².
+The area is now one row a block, at the architecture's budgets, and the cases below are those rows
+and finding 13 of the plan's review, which bears on the soft start.
+
+Figures in this table come from ``signoff run --release`` on every configuration in ``signoff/``
+on commit e661120 (the release runs), with the EA, buffer and tracking network extracted and the
+bias, pass device and divider on the schematic, unless the row names another run. All five
+configurations ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - 1
+     - The EA took 137.92 × 114.30 µm (15,764 µm²), with the soft-start resistor in a band of its
+       own beside the input pair and four capacitor columns of 20 pF.
+     - misses ``area_ea`` (≤ 13,000 µm²)
+     - A 2 MΩ, 15 pF soft start in three columns, its resistor under the capacitor's VSS plate
+       (``notes/ea_area.rst``).
+     - ``area_ea``: 11,969 µm² (113.46 × 105.49 µm). ``ea_gain`` at least 81.90 dB (fast),
+       ``range_ea_gain`` at least 80.52 dB (ff high, 2.7 V, 85 °C).
+   * - 2
+     - The buffer, 13.79 × 35.14 µm.
+     - within ``area_buf`` (≤ 600 µm²)
+     - None needed.
+     - ``area_buf``: 485 µm². ``pg_pole`` at least 208.9 kHz (tt).
+   * - 3
+     - The tracking network took 299.28 × 144.62 µm (43,280 µm²), with its 120 resistor segments
+       and the Mz row beside five-unit MIM columns.
+     - misses ``area_trk`` (≤ 26,400 µm²)
+     - One MIM unit a column, 125 µm tall. The gate divider and Mz lie under the supply filter and
+       Cf, whose terminals are swapped so that VOUT is on its outer plates. R_fix, R_s, the filter
+       resistor and their copies lie under the first Cc and copy columns, interleaved, over metal2
+       shields on EAO and EAX. Shields on VSS were tried and gave 2.2° less range margin
+       (``notes/trk_area.rst``).
+     - ``area_trk``: 26,041 µm² (193.47 × 134.60 µm). ``range_pm`` least 62.23° (fs low, 2.7 V,
+       85 °C, 100 µA, 10 mΩ) over 792 points, 64.20° at 5.5 V and −40 °C. ``rz_light`` 1.301 to
+       1.378 MΩ, ``range_rz_light`` 1.017 to 1.646 MΩ. Three blocks together: 38,495 µm².
+   * - 4
+     - Finding 13: at the same 30 µs, a larger soft-start resistor raises the line-step kick on
+       the soft-start node, the supply ripple there and the resistor's noise.
+     - margin on ``line_softstart``, ``psrr_1k_mismatch`` and the noise
+     - 2 MΩ with 15 pF, chosen among 1.5 MΩ with 20 pF and 3 MΩ with 10 pF by the three figures on
+       the schematic (``notes/soft_start_choice.rst``).
+     - ``line_softstart`` at most 4.40 mV (fast, 100 ns, 50 mA) against 10 mV.
+       ``psrr_1k_mismatch`` at least 60.27 dB (slow, sample 18 of 30). Output noise from the model
+       bench's whole-circuit ``.noise`` at 10 mA and 3.3 V: 386 nV/√Hz at 1 kHz and 44.5 µV rms
+       from 10 Hz to 100 kHz at tt (39.6 slow, 48.5 fast), against 42.7 µV rms at tt with 1.5 MΩ and
+       20 pF in the ``.ci/run`` of commit f4164ec.

@@ -45,10 +45,11 @@ mismatch samples, and the noise the whole-circuit ``.noise`` of the model bench 
      - 430 nV/√Hz
      - 47.8 / 42.2 / 52.7 µV rms
 
-The soft start is 2 MΩ with 15 pF. It saves 1,250 µm² against 20 pF, which the EA needs to come
-within its 13,000 µm², and keeps the kick at about a third of its limit and every mismatch sample
-4 dB above 55 dB at 1 kHz. The noise rises by 1.7 µV rms at tt. The 10 pF pair
-would save another 1,250 µm² but doubles the kick of the present design and adds 5 µV rms of noise,
-and the EA does not need the area.
+The soft start is 2 MΩ with 15 pF. It saves 1,250 µm² of MIM against 20 pF, and the EA drawn with it
+takes 11,969 µm² against its 13,000 µm² (``doc/notes/ea_area.rst``). It keeps the kick at about a
+third of its limit and every mismatch sample 4 dB above 55 dB at 1 kHz, and the noise rises by 1.7
+µV rms at tt. The 10 pF pair would save another 1,250 µm² but doubles the kick of 1.5 MΩ with 20 pF
+and adds 5 µV rms of noise, and the EA does not need the area.
+
 At tt and slow the worst sample falls steadily as the resistor grows (66.0, 64.6 and 62.3 dB at tt,
 63.0, 62.0 and 59.9 dB at slow). At fast the three pairs gave 61.7, 59.0 and 61.2 dB.
