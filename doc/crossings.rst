@@ -51,11 +51,11 @@ Figures
 -------
 
 Each figure is the worst over the row's conditions at that corner (loads, ESR, edges), from the
-``make crossings`` run on commit f4164ec (37 min 49 s of processor time, 5 min 2 s on 8 cores),
-with the EA, buffer and tracking network extracted and the bias, pass device and divider on the
-schematic. ``rz_light`` gives the one value at 10 µA. The ``drop`` bench sets its own supply and
-runs at −40 and 85 °C, and the ``iq`` row is a typical-corner row of the specification that is shown
-here for reference.
+``make crossings JOBS=4`` run on commit 2d8301e, whose design is that of the release commit e661120
+(5 min 28 s on 4 cores, which other runs shared), with the EA, buffer and tracking network extracted
+and the bias, pass device and divider on the schematic. ``rz_light`` gives the one value at 10 µA.
+The ``drop`` bench sets its own supply and runs at −40 and 85 °C, and the ``iq`` row is a
+typical-corner row of the specification that is shown here for reference.
 
 .. list-table::
    :header-rows: 1
@@ -74,48 +74,48 @@ here for reference.
      - 1.794
      - 1.797
      - 1.795
-     - 1.794
+     - 1.795
      - 1.792
    * - ``pm`` (°)
      - ≥ 45
+     - 68.7
+     - 63.5
+     - 68.5
+     - 66.5
+     - 66.7
      - 68.3
-     - 63.6
-     - 68.8
-     - 66.6
-     - 66.4
-     - 68.6
    * - ``undershoot`` (mV)
      - ≤ 120
-     - 25.6
-     - 41.8
-     - 33
-     - 41
-     - 24.6
-     - 34.6
+     - 26
+     - 42.5
+     - 33.6
+     - 41.7
+     - 25.1
+     - 35.2
    * - ``recovery`` (µs)
      - ≤ 20
-     - 7.95
-     - 9.66
-     - 7.04
-     - 9.04
-     - 7.86
+     - 7.99
+     - 9.73
+     - 7.1
+     - 9.1
+     - 7.9
      - 12.8
    * - ``psrr_1k`` (dB)
      - ≥ 55
-     - 65.7
-     - 66.4
-     - 68.7
-     - 67.8
-     - 63.7
-     - 63
+     - 64.3
+     - 64.7
+     - 66.9
+     - 66.1
+     - 62.5
+     - 61.8
    * - ``psrr_100k`` (dB)
      - ≥ 26
-     - 50.7
-     - 46.1
-     - 46.2
-     - 46.7
-     - 50
-     - 49.6
+     - 49.8
+     - 45.2
+     - 45.4
+     - 45.9
+     - 49.1
+     - 48.7
    * - ``dropout`` (mV)
      - ≤ 300
      - 235.3
@@ -126,76 +126,76 @@ here for reference.
      - 201.4
    * - ``iq`` (µA)
      - ≤ 60 at tt
-     - 24.8
+     - 24.7
      - 36.8
      - 32.1
      - 42.2
-     - 24.3
-     - 32.1
+     - 24.1
+     - 31.7
    * - ``startup_settle`` (µs)
      - ≤ 200
-     - 142.6
-     - 103.1
-     - 96.61
-     - 98.65
-     - 151.3
-     - 160.3
+     - 141.6
+     - 102.5
+     - 96.1
+     - 98.1
+     - 150.2
+     - 159.2
    * - ``startup_overshoot`` (%)
      - ≤ 5
      - 0
-     - 0.0065
-     - 0.002
-     - 0.005
+     - 0.0068
+     - 0.00058
+     - 0.0053
      - 0
-     - 0.0057
+     - 0.0068
    * - ``bias_startup`` (µA)
      - ≥ 0.5
      - 1.61
-     - 2.93
-     - 1.97
-     - 3.25
+     - 2.94
+     - 1.96
+     - 3.27
      - 1.48
      - 2.32
    * - ``restart_settle`` (µs)
      - ≤ 200
-     - 141.5
-     - 103.1
-     - 98.81
-     - 98.88
-     - 150.3
-     - 160.3
+     - 140.6
+     - 102.5
+     - 98.3
+     - 98.3
+     - 149.2
+     - 159.2
    * - ``restart_overshoot`` (%)
      - ≤ 5
-     - 0.006
-     - 0.0039
-     - 0.00061
-     - 0.003
-     - 0.0058
-     - 0.0073
+     - 0.0063
+     - 0.004
+     - 0.00064
+     - 0.0031
+     - 0.0063
+     - 0.0082
    * - ``line_deviation`` (mV)
      - ≤ 120
-     - 16.6
+     - 17.8
+     - 19.1
      - 17.5
-     - 16
-     - 15.7
-     - 17.6
-     - 18.2
+     - 17.2
+     - 18.9
+     - 19.5
    * - ``line_softstart`` (mV)
      - ≤ 10
-     - 2.44
-     - 3.27
-     - 3.05
-     - 3.05
-     - 2.6
-     - 2.6
+     - 3.29
+     - 4.4
+     - 4.11
+     - 4.11
+     - 3.51
+     - 3.5
    * - ``ea_gain`` (dB)
      - ≥ 70
-     - 83.96
-     - 81.32
-     - 84.46
-     - 82.31
+     - 84
+     - 81.3
+     - 84.5
+     - 82.3
      - 82.7
-     - 81.08
+     - 81.1
    * - ``pg_pole`` (kHz)
      - ≥ 100
      - 209
@@ -221,11 +221,13 @@ held in CI over every process, both passive ends and both supply and temperature
 What the crossings changed
 --------------------------
 
-The first run, with the first tracking network and on the schematic, gave a phase margin of 36.7°
-at ``slow_5v5`` (100 µA) and, with doubled EA currents, 7.8° at ``ff_high_cold``
+The first run, with the first tracking network and on the schematic, gave a phase margin of 36.7° at
+``slow_5v5`` (100 µA) and, with doubled EA currents, 7.8° at ``ff_high_cold``
 (``notes/crossing_phase_margin.rst``). Once the core was extracted, 5.5 V and −40 °C fell under 45°
 at every process (``notes/range_starting_point.rst``), which led to the redrawn tracking network of
 ``notes/range_phase_margin.rst``. The EA's gain under 70 dB at 5.5 V was mended by the cascode wells
 of ``notes/ea_gain_range.rst``. The first extracted run of ``make crossings`` gave no PG pole at
 ``ff_high_hot``, because the bench's servo settled on a false operating point
-(``notes/buf_pole_servo.rst``). The figures above are from the run after that fix.
+(``notes/buf_pole_servo.rst``). The figures above are from a run after that fix, with the 2 MΩ, 15
+pF soft start and the tracking network drawn within its area row (``notes/ea_area.rst``,
+``notes/trk_area.rst``).

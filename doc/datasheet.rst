@@ -31,7 +31,7 @@ Design
                                             VSS
 
 The error amplifier (EA) is an NMOS-input folded cascode with a 6 µA tail and two 7 µA folding
-sources. It compares the reference, taken through a 1.5 MΩ and 20 pF soft start, with the divider's
+sources. It compares the reference, taken through a 2 MΩ and 15 pF soft start, with the divider's
 tap FB (R1 = 200 kΩ, R2 = 400 kΩ). Each PMOS cascode of the EA sits in an n-well tied to its own
 source, so that its impact ionization current at a high supply is drawn through the folding node
 and does not load EAO. EAO drives the buffer, an NMOS common source into a PMOS diode of two
@@ -44,12 +44,13 @@ W = 40 µm in four fingers of 10 µm at the pass device's L of 0.5 µm. Their ga
 tap of a 100 kΩ and 4.9 MΩ divider from PG to VOUT, so Mz sees the pass device's source-gate voltage
 plus 2 % of PG − VOUT. The extra 2 % cancels the pass device's drain-induced barrier lowering, which
 would otherwise leave Mz weaker at a high supply. R_z falls from 1.32 MΩ at 10 µA to 0.28 MΩ above
-10 mA (tt, extracted, sign-off run), and the zero 1/(2π R_z Cc) follows the output pole. A matched
+10 mA (tt, extracted, release run), and the zero 1/(2π R_z Cc) follows the output pole. A matched
 copy of Mz, R_s, R_fix and Cc feeds EAX, the input of the EA's mirror, so that the ripple current
 through Cc into EAO is subtracted. Both branches return to a filtered supply (400 kΩ with 10 pF to
 VSS), which carries no DC current and keeps a falling supply step from cutting off the mirror.
 Cf (8 pF) across R1 adds a zero and a pole 1.5 times higher. Cc, its copy, Cf, the filter capacitor
-and the soft-start capacitor are each stacked on both MIM layers.
+and the soft-start capacitor are each a ``cap_mim_m3_1`` under a ``cap_mim_m3_2``. The tracking
+network's resistors and Mz, and the soft-start resistor, are drawn under these plates (see Layout).
 
 At every rise of VIN a reset empties the soft-start capacitor and EAO until the bias is up, so the
 output ramps through the soft start even when the reference is already present.
@@ -69,7 +70,7 @@ Ports
      - Input supply, 2.7 to 5.5 V. Carries the load current and the quiescent current.
    * - ``vref``
      - input
-     - 1.2 V reference. Drives a MOS gate through the 1.5 MΩ soft-start resistor, so it draws no DC
+     - 1.2 V reference. Drives a MOS gate through the 2 MΩ soft-start resistor, so it draws no DC
        current. The testbenches drive it through 10 kΩ.
    * - ``vout``
      - output
@@ -130,8 +131,8 @@ capacitors, and the others are tt, ss, ff, sf and fs, each once with its resisto
 low and once with both high. Every row runs at a VIN of 2.7 and 5.5 V and at −40 and 85 °C. The
 phase margin is taken at the nine loads from 10 µA to 50 mA with ESR of 10 and 100 mΩ, and PSRR at
 10 mA with both ESR values. The same configuration holds the EA's gain and the tracking network's
-R_z at 10 µA, the two drawn blocks' own rows. The figures below come from ``signoff run
-signoff/swaytrack_range.toml`` in ``.ci/run`` in a fresh clone of commit f4164ec (the range run),
+R_z at 10 µA, the two drawn blocks' own rows. The figures below come from the release run,
+``signoff run --release`` on commit e661120, of ``signoff/swaytrack_range.toml`` (the range run),
 which ended SIGNOFF PASS.
 
 .. list-table::
@@ -146,22 +147,22 @@ which ended SIGNOFF PASS.
    * - Phase margin
      - ≥ 45° (stretch 55°)
      - 792
-     - 62.4°
+     - 62.2°
      - fs, low passives, 2.7 V, 85 °C, 100 µA, 10 mΩ
    * - Phase margin at 5.5 V and −40 °C
      - ≥ 45°
      - 198
-     - 64.0°
-     - sf, low passives, 100 µA, 10 mΩ
+     - 64.2°
+     - sf, low passives, 30 µA, 10 mΩ
    * - PSRR at 1 kHz, 10 mA
      - ≥ 55 dB
      - 88
-     - 62.5 dB
+     - 61.2 dB
      - ff, high passives, 2.7 V, 85 °C, 10 mΩ
    * - PSRR at 100 kHz, 10 mA
      - ≥ 26 dB (stretch 40 dB)
      - 88
-     - 45.6 dB
+     - 44.7 dB
      - ff, low passives, 2.7 V, −40 °C, 10 mΩ
    * - EA gain, 10 mA
      - ≥ 70 dB
@@ -175,8 +176,9 @@ which ended SIGNOFF PASS.
      - fs, low passives, 2.7 V, −40 °C, and ff, high passives, 5.5 V, 85 °C
 
 The load-step, start-up, dropout, accuracy and line rows are held at the three sign-off corners of
-the electrical characteristics below. They are also run at the six crossings of process, passives,
-supply and temperature listed in ``doc/crossings.rst``.
+the electrical characteristics below. They were also run at the six crossings of process, passives,
+supply and temperature listed in ``doc/crossings.rst``, by ``make crossings`` on commit 2d8301e,
+whose design is that of e661120. Every row run there was met.
 
 Input below the output
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -197,33 +199,34 @@ VOUT − VIN with VIN pulled from the corner's supply to 0 V in 10 µs through 1
      - slow, 2.7 V
      - fast, 5.5 V
    * - Peak reverse current, 10 µA
-     - 162.1 mA
-     - 146.3 mA
-     - 187.4 mA
+     - 162.2 mA
+     - 146.4 mA
+     - 187.2 mA
    * - Peak reverse current, 50 mA
-     - 105.4 mA
-     - 81.1 mA
-     - 134.4 mA
+     - 105.2 mA
+     - 81.0 mA
+     - 133.6 mA
    * - Peak VOUT − VIN, 10 µA
-     - 1.666 V
-     - 1.667 V
-     - 1.721 V
+     - 1.668 V
+     - 1.668 V
+     - 1.722 V
    * - Peak VOUT − VIN, 50 mA
-     - 1.257 V
-     - 1.250 V
+     - 1.258 V
+     - 1.251 V
      - 1.361 V
 
-The figures come from ``make reverse`` on commit 814e48b, whose circuits are those of f4164ec. It
-runs ``signoff sim signoff/swaytrack.toml reverse --corner tt,slow,fast --at iload=10u,50m`` with no
-mismatch. The EA, buffer and tracking network are extracted, and the bias, pass device and divider
-are schematic. No row of the specification judges these figures.
+The figures come from ``make reverse JOBS=4`` on the working tree at commit e661120, with changes in
+the documentation only. It runs ``signoff sim signoff/swaytrack.toml reverse --corner tt,slow,fast
+--at iload=10u,50m`` with no mismatch. The EA, buffer and tracking network are extracted, and the
+bias, pass device and divider are schematic. No row of the specification judges these figures.
 
 The simulation returns the whole junction current to VIN. In silicon the drain–well junction is the
 emitter of a vertical PNP whose collector is the substrate, so part of that current flows into the
-substrate instead. In a copy of the tt run at 10 µA of the earlier design (commit 81111c9, before
-the tracking network was redrawn) that also saved the pass device's currents, the junction carried
-16 mA of the 166 mA peak and the channel the rest. Reverse blocking, or an n-well switched to the
-higher of VIN and VOUT, is not built. It comes with the pass device's layout.
+substrate instead. In a copy of the tt run at 10 µA of an earlier design (commit 81111c9, with the
+single-device Mz of the previous tracking network and the 1.5 MΩ, 20 pF soft start) that also saved
+the pass device's currents, the junction carried 16 mA of the 166 mA peak and the channel the rest.
+Reverse blocking, or an n-well switched to the higher of VIN and VOUT, is not built. It comes with
+the pass device's layout.
 
 Electrical characteristics
 --------------------------
@@ -242,11 +245,12 @@ The source column says where each figure comes from:
 - model: the Python model (see Model below);
 - both: the model beside the transistors in the same run.
 
-Every figure in the table comes from the sign-off run, ``signoff run signoff/swaytrack.toml`` in
-``.ci/run`` in a fresh clone of commit f4164ec, unless it names another run. The two rows marked
-"range run" come from ``signoff run signoff/swaytrack_range.toml`` in the same ``.ci/run``. The
-table that signoff prints marks every row "met on the schematic", but the run's ``netlists``
-folder shows that the EA, buffer and tracking network were simulated from their extracted netlists.
+Every figure in the table comes from the release run, ``signoff run --release`` on commit e661120,
+of ``signoff/swaytrack.toml``, unless it names another run. The two rows marked "range run" come
+from the range run above. All five configurations in ``signoff/`` ended SIGNOFF PASS in the release
+run. The table that signoff prints marks every row "met on the schematic", but the run's
+``netlists`` folder shows that the EA, buffer and tracking network were simulated from their
+extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -268,9 +272,9 @@ folder shows that the EA, buffer and tracking network were simulated from their 
      - extracted
    * - Output voltage over line, load and mismatch
      - VIN 2.7 to 5.5 V, 10 µA to 50 mA, mean ± 3σ
-     - 1.7843
+     - 1.7847
      -
-     - 1.8077
+     - 1.8090
      - V
      - extracted, mismatch
    * - Output range predicted
@@ -282,7 +286,7 @@ folder shows that the EA, buffer and tracking network were simulated from their 
      - model
    * - Systematic offset at the output
      - 10 mA
-     - −6.00
+     - −6.01
      - −4.42
      - −2.94
      - mV
@@ -303,9 +307,9 @@ folder shows that the EA, buffer and tracking network were simulated from their 
      - model
    * - Line regulation
      - 2.7 to 5.5 V
-     - 0.0015
-     - 0.0019
-     - 0.0029
+     - 0.0017
+     - 0.0021
+     - 0.0031
      - mV
      - model
    * - Dropout
@@ -318,193 +322,194 @@ folder shows that the EA, buffer and tracking network were simulated from their 
    * - Quiescent current
      - no load, tt only
      -
-     - 27.9
+     - 27.8
      -
      - µA
      - extracted
    * - PSRR at 1 kHz
      - 10 mA, ESR 10 and 100 mΩ
+     - 63.4
      - 64.9
-     - 66.6
-     - 66.6
+     - 64.9
      - dB
      - extracted
    * - PSRR at 1 kHz, every mismatch sample
      - 10 mA
-     - 60.18
+     - 60.27
      -
-     - 69.03
+     - 66.48
      - dB
      - extracted, mismatch
    * - PSRR at 10 kHz, transistors
      - 10 mA, 3.3 V
-     - 48.81
-     - 49.38
-     - 49.97
+     - 47.90
+     - 48.27
+     - 48.64
      - dB
      - both
    * - PSRR at 10 kHz, model
      - 10 mA, 3.3 V
-     - 48.68
-     - 49.19
-     - 49.72
+     - 47.81
+     - 48.14
+     - 48.46
      - dB
      - both
    * - Model against transistors at 10 kHz
      - 10 mA, 3.3 V
-     - 0.13
-     - 0.19
-     - 0.24
+     - 0.09
+     - 0.14
+     - 0.18
      - dB
      - both
    * - PSRR at 100 kHz
      - 10 mA, ESR 10 and 100 mΩ
-     - 47.6
-     - 48.8
-     - 49.0
+     - 46.6
+     - 47.8
+     - 48.0
      - dB
      - extracted
    * - PSRR at 100 kHz, every mismatch sample
      - 10 mA
-     - 45.41
+     - 44.63
      -
-     - 50.49
+     - 49.07
      - dB
      - extracted, mismatch
    * - Phase margin
      - 10 µA to 50 mA, ESR 10 and 100 mΩ
-     - 65.6
-     - 71.1
-     - 89.2
+     - 65.4
+     - 70.9
+     - 90.0
      - °
      - extracted
    * - Phase margin at ff, low passives, 85 °C, 2.7 V
      - 10 µA to 50 mA, ESR 10 and 100 mΩ
-     - 63.6
+     - 63.5
      -
-     - 89.8
+     - 90.8
      - °
      - extracted, range run
    * - Phase margin at ss, high passives, −40 °C, 5.5 V
      - 10 µA to 50 mA, ESR 10 and 100 mΩ
-     - 68.3
+     - 68.7
      -
-     - 86.0
+     - 86.7
      - °
      - extracted, range run
    * - Undershoot
      - 100 µA to 50 mA in 1 µs
-     - 30.3
-     - 37.4
-     - 38.2
+     - 30.8
+     - 38.0
+     - 38.7
      - mV
      - extracted
    * - Recovery to within 1 %
      - 100 µA to 50 mA in 1 µs
      - 7.3
-     - 10.4
+     - 10.5
      - 12.3
      - µs
      - extracted
    * - Output deviation for a line step
      - 2.7 to 5.5 V and back, 100 ns and 1 µs edges, 10 µA and 50 mA
-     - 4.2
-     - 16.7
-     - 17.5
+     - 5.0
+     - 18.1
+     - 19.1
      - mV
      - extracted
    * - Start-up settling to within 3 %
      - 10 µs ramp, no load and 36 Ω, every mismatch sample
-     - 97.3
-     - 123.9
-     - 151.0
+     - 96.8
+     - 123.1
+     - 150.0
      - µs
      - extracted, mismatch
    * - Start-up overshoot
      - no load and 36 Ω, every mismatch sample
      - 0
-     - 0.012
+     - 0.013
      - 0.019
      - %
      - extracted, mismatch
    * - Peak supply current during start-up
      - no load and 36 Ω
-     - 107.9
-     - 167.8
-     - 378.0
+     - 109.1
+     - 168.4
+     - 381.6
      - mA
      - extracted
    * - Peak supply current during start-up, every mismatch sample
      - no load and 36 Ω
-     - 42.2
+     - 42.0
      -
-     - 430.9
+     - 426.2
      - mA
      - extracted, mismatch
    * - Settling after a 100 µs supply drop-out
      - no load and 36 Ω
-     - 97.8
-     - 123.1
-     - 152.9
+     - 97.2
+     - 122.3
+     - 152.0
      - µs
      - extracted
    * - Output noise density at 1 kHz
      - 10 mA, 3.3 V
-     - 333
-     - 362
-     - 379
+     - 355
+     - 386
+     - 404
      - nV/√Hz
      - both (transistors)
    * - Output noise density at 10 kHz
      - 10 mA, 3.3 V
-     - 153
-     - 174
-     - 193
+     - 161
+     - 186
+     - 209
      - nV/√Hz
      - both (transistors)
    * - Output noise, 10 Hz to 100 kHz
      - 10 mA, 3.3 V
-     - 38.2
-     - 42.7
-     - 46.3
+     - 39.6
+     - 44.5
+     - 48.5
      - µV rms
      - both (transistors)
    * - Bias current 200 µs after the supply ramp
      - every mismatch sample
-     - 0.89
-     - 1.47
-     - 3.98
+     - 0.93
+     - 1.61
+     - 4.00
      - µA
      - extracted, mismatch
 
 The peak supply currents during start-up come from the figure ``iin_peak_ma`` that the ``start``
 bench prints in the same run, and are not held to a limit. The output noise rows give the
-whole-circuit ``.noise`` of the model bench. The model's own figures are 334, 363 and 380 nV/√Hz at
-1 kHz, 152, 174 and 193 nV/√Hz at 10 kHz and 38.0, 42.5 and 46.1 µV rms (slow, tt, fast).
+whole-circuit ``.noise`` of the model bench. The model's own figures are 355, 387 and 406 nV/√Hz at
+1 kHz, 160, 185 and 208 nV/√Hz at 10 kHz and 39.3, 44.2 and 48.2 µV rms (slow, tt, fast).
 
 Curves
 ------
 
-Every curve is drawn by ``make plots`` (``doc/plot_curves.py``), from ``signoff sim`` runs with no
-mismatch on the working tree at commit 1f31ff0, whose circuits are those of f4164ec. The transistor
-curves use the extracted EA, buffer and tracking network. The loop gain, PSRR and noise curves also
-show the model, from the model bench in the same ``make plots`` run.
+Every curve is drawn by ``make plots JOBS=4`` (``doc/plot_curves.py``), from ``signoff sim`` runs
+with no mismatch on the working tree at commit e661120, with changes in the documentation only. The
+layout pictures come from the same run. The transistor curves use the extracted EA, buffer and
+tracking network. The loop gain, PSRR and noise curves also show the model, from the model bench in
+the same ``make plots`` run.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase at 10 µA, 1 mA and 50 mA, tt, ESR 10 mΩ. The transistors (solid) run at the
    corner's 3.3 V, as does the model (dashed). Between 30 µA and 1 mA the phase dips to between
    −172° and −174° near 0.4 to 1.3 kHz while the loop gain is still 55 to 61 dB, where the output
-   pole and the EAO pole meet before the tracking zero. The transistors reach −171.4° at 1.26 kHz at
+   pole and the EAO pole meet before the tracking zero. The transistors reach −171.6° at 1.26 kHz at
    1 mA. The least phase of the model over 30 µA to 1 mA is −173.8° at 631 Hz at tt, −174.1° at
-   501 Hz at slow and −172.8° at 1 kHz at fast.
+   501 Hz at slow and −172.9° at 1 kHz at fast.
 
 .. figure:: psrr.png
 
    PSRR at 10 mA and 3.3 V at the three corners, transistors (solid) and model (dashed), from the
    model bench. The two agree within 0.3 dB from 10 Hz to 25 kHz, within 0.5 dB to 40 kHz and
-   within 1 dB to 63 kHz. Above that the model reads low, by 1.5 to 1.9 dB at 100 kHz and by up to
-   7.1 dB near 400 kHz (fast). There the transistors' rejection levels off near 60 dB between 0.3
+   within 1 dB to 63 kHz. Above that the model reads low, by 1.2 to 1.7 dB at 100 kHz and by up to
+   6.2 dB near 400 kHz (fast). There the transistors' rejection levels off near 60 dB between 0.3
    and 0.8 MHz, which the model's single-pole buffer and lumped tracking network do not reproduce.
 
 .. figure:: load_step.png
@@ -536,23 +541,23 @@ Start-up and inrush
 The soft start does not limit the supply current while the input ramps. At every rise of VIN the
 reset holds the soft-start node and EAO low, and the pass device stays off. Once the bias is up the
 soft-start node charges with its 30 µs time constant, and when it enters the input pair's
-common-mode range the loop takes the output from zero to about 1.1 V in about 7 µs (from 43 to
-50 µs at tt). That edge charges the 1 µF output capacitor and sets the peak supply current, 166 mA
-at no load and 168 mA at 36 Ω at tt, 108 and 136 mA at slow and 371 and 378 mA at fast. Over the
-mismatch samples it reaches 431 mA (fast, 36 Ω). The output then follows the soft-start node to
-1.8 V with an overshoot under 0.02 %. A supply that cannot deliver these peaks slows that edge. The
-figures come from the ``start`` runs of the sign-off run.
+common-mode range the loop takes the output from zero to about 1.1 V in about 7 µs (from 42 to
+49 µs at tt with no load). That edge charges the 1 µF output capacitor and sets the peak supply
+current, 166 mA at no load and 168 mA at 36 Ω at tt, 109 and 138 mA at slow and 374 and 382 mA at
+fast. Over the mismatch samples it reaches 426 mA (fast, 36 Ω). The output then follows the
+soft-start node to 1.8 V with an overshoot under 0.02 %. A supply that cannot deliver these peaks
+slows that edge. The figures come from the ``start`` runs of the release run.
 
 Near dropout
 ~~~~~~~~~~~~
 
 At 50 mA the output stays within 1.5 mV of its value at 2.7 V down to a VIN of 2.02 V at tt, 1.98 V
-at slow and 2.10 V at fast, and is 8.9 mV low at 2.0 V at fast (``make plots`` on the working tree
-at commit 1f31ff0, the ``drop`` runs). Below that the pass device is in its linear region and the
-output follows VIN about 0.17 to 0.23 V below it, down to the end of the sweep at 1.8 V. Dropout,
-defined as the input-output difference where the output falls 1 % below its value at 2.7 V, is 144
-to 235 mV over the corners at −40 and 85 °C (table above). Once the pass device leaves saturation
-the loop gain collapses, so the PSRR and transient figures above do not apply in dropout.
+at slow and 2.10 V at fast, and is 8.9 mV low at 2.0 V at fast (the ``drop`` runs of the
+``make plots`` run above). Below that the pass device is in its linear region and the output follows VIN
+about 0.17 to 0.23 V below it, down to the end of the sweep at 1.8 V. Dropout, defined as the
+input-output difference where the output falls 1 % below its value at 2.7 V, is 144 to 235 mV over
+the corners at −40 and 85 °C (table above). Once the pass device leaves saturation the loop gain
+collapses, so the PSRR and transient figures above do not apply in dropout.
 
 Model
 -----
@@ -602,17 +607,17 @@ error adds the systematic offset, the finite gain at each load's EAO level, the 
 from the model's supply gain at 1 Hz, and 3σ of the offset from the EA's input pair, folding sources
 and mirror and from the divider ratio, with the kit's mismatch coefficients and the devices' g_m.
 
-In the sign-off run the model's PSRR at 10 kHz agrees with the whole regulator's within 0.25 dB at
+In the release run the model's PSRR at 10 kHz agrees with the whole regulator's within 0.18 dB at
 every corner, against the specification's 3 dB. Its predicted output range over line, load and 3σ
-(1.7827 to 1.8096 V) encloses the 1.7843 to 1.8077 V of the transistors' mismatch runs, by 1.6 mV
-below and 1.9 mV above. The circuit fault ``tests/faults/bias_resistor_decimal.patch`` (the bias
-resistor at l = 305 in place of 30.5) takes the model's PSRR at 1 kHz to 44.1 dB at the slow
+(1.7827 to 1.8096 V) encloses the 1.7847 to 1.8090 V of the transistors' mismatch runs, by 2.0 mV
+below and 0.5 mV above. The circuit fault ``tests/faults/bias_resistor_decimal.patch`` (the bias
+resistor at l = 305 in place of 30.5) takes the model's PSRR at 1 kHz to 44.0 dB at the slow
 corner, and the project's row ``model_psrr_1k`` catches it in the run's faults check.
 
 ``make model`` runs the model bench at the three corners and prints its sweeps: PSRR from 10 Hz to
-10 MHz at every load, and the unity-gain frequency and phase margin at every load. The ``make plots``
-run on commit 1f31ff0, whose model runs ``make model`` reads, gave these least values over the nine
-loads. The model bench of the sign-off run gives the same sweeps.
+10 MHz at every load, and the unity-gain frequency and phase margin at every load. ``make model``
+read the model runs of the ``make plots`` run above and gave these least values over the nine loads.
+The model bench of the release run wrote the same data files.
 
 .. list-table::
    :header-rows: 1
@@ -623,19 +628,19 @@ loads. The model bench of the sign-off run gives the same sweeps.
      - slow
      - fast
    * - PSRR at 1 kHz, least over load
-     - 64.4 dB (50 mA)
-     - 63.9 dB (50 mA)
-     - 65.2 dB (50 mA)
+     - 63.1 dB (50 mA)
+     - 62.6 dB (50 mA)
+     - 63.8 dB (50 mA)
    * - PSRR at 100 kHz, least over load
-     - 43.3 dB (50 mA)
-     - 44.3 dB (50 mA)
-     - 42.3 dB (50 mA)
+     - 42.8 dB (50 mA)
+     - 43.8 dB (50 mA)
+     - 41.7 dB (50 mA)
    * - Phase margin, least over load
-     - 72.4° (30 µA)
-     - 72.5° (10 µA)
-     - 66.4° (100 µA)
+     - 72.8° (30 µA)
+     - 73.1° (10 µA)
+     - 66.6° (100 µA)
 
-Block parameters at 10 mA, from the model bench of the sign-off run:
+Block parameters at 10 mA, from the model bench of the release run:
 
 .. list-table::
    :header-rows: 1
@@ -678,9 +683,9 @@ Block parameters at 10 mA, from the model bench of the sign-off run:
      - 1.31, 0.30 MΩ
      - 1.29, 0.26 MΩ
    * - Cc, Cf
-     - 31.5, 8.57 pF
-     - 35.3, 9.60 pF
-     - 28.0, 7.59 pF
+     - 31.6, 8.52 pF
+     - 35.2, 9.52 pF
+     - 28.2, 7.57 pF
    * - Divider ratio
      - 0.6667
      - 0.6667
@@ -695,8 +700,8 @@ topology is kept: an NMOS-input folded-cascode error amplifier, an NMOS common-s
 resistor R_N that drives the pass gate, triode MOS resistors that move the compensation zero with
 the load, a capacitive-feedback zero and pole pair across the divider, and a 1 µF ceramic output
 capacitor. The values differ and a few parts are added, for the reasons given in this section.
-Figures named here come from the sign-off run and the range run of ``.ci/run`` in a fresh clone of
-commit f4164ec unless a note is cited.
+Figures named here come from the release run and the range run on commit e661120 unless a note is
+cited.
 
 Process and devices
 ~~~~~~~~~~~~~~~~~~~
@@ -740,7 +745,7 @@ makes it somewhat larger in practice to keep it out of the linear region at heav
 (section 3). It gives no channel length. The load current here is six times lower, but the device is
 sized for 200 mV at the slow hot corner against the original's 400 mV, so its W/L is only about 3.3
 times smaller. Its gate capacitance is 7.3 pF at 10 mA (C_gs plus C_gd at tt, from the model bench
-of the sign-off run), where the paper gives a few tens of pF (section 3.1).
+of the release run), where the paper gives a few tens of pF (section 3.1).
 
 The buffer is an NMOS common source (W/L = 20/1) into a PMOS diode made of two pass-device fingers,
 which the pass device mirrors at 165:1. R_N is 150 kΩ from VIN to PG. In the original, R_N lets the
@@ -792,11 +797,11 @@ than at 2.7 V, which cancels the pass device's loss of drive. The divider ends o
 VSS. A divider to VSS drew 2.5 µA from PG at 5.5 V, which left the buffer's NMOS with under 1 µA and
 took the crossover down to 0.6 to 1.9 kHz. Ended on VOUT it draws at most 0.7 µA. Four devices in
 series give the replica 80 µm² of gate to match. R_s is 300 kΩ because R_z forms a pole with the
-parasitic capacitance of Z and EAO (in the sign-off run's extracted netlist, 0.13 pF from Z to VSS
-and 44 fF from Z to ZR). At 50 mA, 5.5 V and −40 °C that pole came near the 0.5 MHz crossover, and
+parasitic capacitance of Z and EAO (in the release run's extracted netlist, 68 fF from Z to VSS and
+43 fF from Z to ZR). At 50 mA, 5.5 V and −40 °C that pole came near the 0.5 MHz crossover, and
 in the schematic runs of ``doc/notes/range_phase_margin.rst`` the least phase margin rose from 52°
-with 400 kΩ to 62° with 300 kΩ. The range run gives at least 62.4° (fs, low passives, 2.7 V, 85 °C,
-100 µA) and 64.0° at 5.5 V and −40 °C.
+with 400 kΩ to 62° with 300 kΩ. The range run gives at least 62.2° (fs, low passives, 2.7 V, 85 °C,
+100 µA) and 64.2° at 5.5 V and −40 °C.
 
 Mz, its replica and both R_fix strings return to ``vinf``, which is VIN through 400 kΩ with 10 pF to
 VSS. The paper describes no such filter. A falling supply step draws ΔV / R_z out of Cc and its
@@ -810,16 +815,18 @@ so every change of VIN recharges 60 pF through the filter, and Mz's drive is off
 until it has. With 2 MΩ that difference was still 1.0 to 1.4 V 200 µs after a 10 µs ramp to 5.5 V,
 and a load step there rang the loop at about 450 kHz. With 400 kΩ it is at most 0.38 V at 200 µs and
 12 mV at 400 µs, and the step rings for at most two cycles of under 1 mV
-(``doc/notes/supply_filter_lag.rst``). The line step moves the output by at most 17.5 mV in the
-sign-off run.
+(``doc/notes/supply_filter_lag.rst``). Those runs were made on the circuit of commit 1f31ff0, whose
+soft start was 1.5 MΩ with 20 pF and whose tracking network had its earlier drawing, and the release
+does not repeat them. The line step moves the output by at most 19.1 mV in the release run.
 
 Cc is 30 pF from EAO to Z, and the replica has its own 30 pF from EAX to ZR. The paper does not give
 its compensation capacitor. The plan had about 10 pF. It was raised to hold the zero under the
-crossover at 10 µA, 2.7 V and 85 °C, where R_z of an earlier network was lowest. Each is three
-``cap_mim_m3_1`` devices under three ``cap_mim_m3_2`` devices, with Z on both outer plates and EAO
-(or EAX) on the metal4 between them. The loop needs 98 pF of MIM in all (Cc and its copy, the soft
-start's 20 pF, the filter's 10 pF and Cf), which keeps the drawn core above its area goal even
-stacked (see Open items).
+crossover at 10 µA, 2.7 V and 85 °C, where R_z of an earlier network was lowest. Each is a
+``cap_mim_m3_1`` under a ``cap_mim_m3_2``, drawn as two columns, with Z (or ZR) on both outer plates
+and EAO (or EAX) on the metal4 between them. The loop needs 93 pF of MIM in all (Cc and its copy,
+the soft start's 15 pF, the filter's 10 pF and Cf). With the large capacitors stacked and the
+soft-start and tracking-network resistors under their plates, the three drawn blocks fit the
+architecture's 40,000 µm² (see Layout).
 
 The replica branch is a matched copy of Mz, R_s, R_fix and Cc from ``vinf`` into EAX, the input of
 the EA's cascode mirror. Because Cc returns to the supply through Mz and R_fix, ripple flows through
@@ -853,7 +860,7 @@ an input W/L of about 5, to keep the cascode's output impedance from hurting sta
 the next stage (section 3). swaytrack has a 6 µA tail (three unit sinks of the bias) and two 7 µA
 folding sources, which leave 4 µA in each side of the wide-swing cascode mirror. The input devices
 are 60/2 µm (120 µm² each) and sit near weak inversion. The plan asked for a g_m near 90 µS, and the
-model bench of the sign-off run measures 56 µS from FB to EAO at tt. The area keeps the offset inside
+model bench of the release run measures 56 µS from FB to EAO at tt. The area keeps the offset inside
 the untrimmed accuracy budget, and the low overdrive leaves headroom for a single tail device at
 a 1.2 V common mode at the slow corner.
 
@@ -872,17 +879,19 @@ With the wells on VIN that current reached EAO from VIN without passing the casc
 the gain fell to 67.2 dB at sf with high passives, 5.5 V and 85 °C. With the well on the source the
 current is drawn through the folding node, where the cascode holds it like its own channel current
 (``doc/notes/ea_gain_range.rst``). The gain is now at least 80.5 dB over the range (ff, high
-passives, 2.7 V, 85 °C) and 81.9 dB at the three corners (``signoff run
-signoff/swaytrack_ea.toml`` in the same ``.ci/run``).
+passives, 2.7 V, 85 °C) and 81.9 dB at the three corners (the release run of
+``signoff/swaytrack_ea.toml``).
 
 Soft start and reset
 ~~~~~~~~~~~~~~~~~~~~
 
 The paper does not describe start-up. In swaytrack, VREF reaches the input pair through a soft start
-of 1.5 MΩ and 20 pF (30 µs). Without it, VREF is present while FB is at zero during a 10 µs supply
-ramp, the EA saturates and VOUT follows VIN to about 2.6 V. At no load only the divider's 3 µA then
-discharges 1 µF, which takes about 0.2 s. While the soft-start node is below the pair's common-mode
-range, the bleed holds EAO low and the pass device stays off.
+of 2 MΩ and 15 pF (30 µs). It was chosen over 1.5 MΩ with 20 pF and 3 MΩ with 10 pF by the kick that
+a line step puts on the soft-start node, the PSRR of the mismatch samples and the output noise
+(``doc/notes/soft_start_choice.rst``). Without the soft start, VREF is present while FB is at zero
+during a 10 µs supply ramp, the EA saturates and VOUT follows VIN to about 2.6 V. At no load only
+the divider's 3 µA then discharges 1 µF, which takes about 0.2 s. While the soft-start node is below
+the pair's common-mode range, the bleed holds EAO low and the pass device stays off.
 
 A reference that is present before the supply leaves the soft-start capacitor charged. At the slow
 corner that gave 2.42 V after 400 µs at no load and a 24 % overshoot at 36 Ω. A reset therefore
@@ -923,7 +932,7 @@ set are extracted, from the run that the source cell names.
      - 3.3 V
      - sections 4.3 and 5
      - 1.7953 V at 10 mA (tt)
-     - sign-off run
+     - release run
    * - Maximum load current
      - 300 mA
      - sections 4.3 and 5
@@ -932,107 +941,167 @@ set are extracted, from the run that the source cell names.
    * - Quiescent current
      - 25 µA
      - sections 4.3 and 5
-     - 27.9 µA (tt, no load)
-     - sign-off run
+     - 27.8 µA (tt, no load)
+     - release run
    * - Dropout at maximum load
      - 400 mV, the value the pass device is sized for
      - section 3
      - 235.3 mV worst (slow, 85 °C), 155.8 and 220.3 mV at tt
-     - sign-off run
+     - release run
    * - Least phase margin over load
      - about 58°, at 30 mA
      - section 4.1
-     - 71.1° at tt (30 µA), 65.6° over the corners (fast, 100 µA) and 62.4° over the range (fs, low
+     - 70.9° at tt (10 µA), 65.4° over the corners (fast, 10 µA) and 62.2° over the range (fs, low
        passives, 2.7 V, 85 °C, 100 µA)
-     - sign-off run, range run
+     - release run, range run
    * - PSRR at low frequency, 10 mA
      - 94 dB (93 dB in the summary closing section 4.3)
      - section 4.2
-     - 106.6 dB at 10 Hz (tt, 3.3 V)
-     - sign-off run, model bench
+     - 104.9 dB at 10 Hz (tt, 3.3 V)
+     - release run, model bench
    * - PSRR at 1 kHz, 10 mA
      - 93 dB
      - section 4.2
-     - 66.6 dB (tt)
-     - sign-off run
+     - 64.9 dB (tt)
+     - release run
    * - PSRR at 10 kHz, 10 mA
      - 79 dB
      - section 4.2
-     - 49.4 dB (tt)
-     - sign-off run, psrr bench
+     - 48.3 dB (tt)
+     - release run, psrr bench
    * - PSRR at 1 kHz, 10 mA, over process corners
      - 81 dB
      - section 5
-     - 64.9 dB least over the corners (slow), 62.5 dB over the range
-     - sign-off run, range run
+     - 63.4 dB least over the corners (slow), 61.2 dB over the range
+     - release run, range run
    * - PSRR at 10 kHz, 10 mA, over process corners
      - 74 dB
      - section 5
-     - 47.5 dB least (slow, 2.7 V)
-     - sign-off run, psrr bench
+     - 46.7 dB least (slow, 2.7 V)
+     - release run, psrr bench
    * - Output excursion for a full load step
      - about 48 mV, 1 µA to 300 mA
      - section 4.3
-     - 37.4 mV, 100 µA to 50 mA in 1 µs (tt)
-     - sign-off run
+     - 38.0 mV, 100 µA to 50 mA in 1 µs (tt)
+     - release run
    * - Recovery after that step
      - within 12 µs, to about 1.4 mV from 3.3 V
      - section 4.3
-     - 10.4 µs to within 1 % (tt)
-     - sign-off run
+     - 10.5 µs to within 1 % (tt)
+     - release run
    * - Output excursion for a full load step, over PVT
      - at most 80 mV
      - sections 4.3 and 5
-     - 38.2 mV at most
-     - sign-off run
+     - 38.7 mV at most
+     - release run
    * - Recovery after that step, over PVT
      - within 20 µs
      - sections 4.3 and 5
      - 12.3 µs at most
-     - sign-off run
+     - release run
    * - Output error after that step, over PVT
      - under 1 %
      - section 4.3
      - within 1 % after 12.3 µs
-     - sign-off run
+     - release run
 
 Layout
 ------
 
 The EA, the buffer and the tracking network are drawn by the Magic scripts in ``layout/`` from the
 kit's device generators. The bias, the pass device and the divider are not drawn yet, and neither is
-the top level. The areas are the ``area_um2`` figures of each block's own sign-off configuration
-(``signoff/swaytrack_ea.toml``, ``swaytrack_buf.toml`` and ``swaytrack_trk.toml``) in ``.ci/run`` in
-a fresh clone of commit f4164ec, where DRC and LVS pass and each ends SIGNOFF PASS. The sizes are the
-bounding boxes of the GDS files that the same run built, and its extracted netlists feed every
-simulation above.
+the top level. Each drawn block has its own configuration (``signoff/swaytrack_ea.toml``,
+``swaytrack_buf.toml`` and ``swaytrack_trk.toml``), and in the release run DRC and LVS pass on all
+three. The sizes are the bounding boxes of the GDS files that the release run built, and the areas
+are the ``area_um2`` figures that the rows ``area_ea``, ``area_buf`` and ``area_trk`` of
+``signoff/swaytrack.toml`` hold. The extracted netlists of the same run feed every simulation above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 30 20 25
+   :widths: 20 28 16 16 20
 
    * - Cell
      - Size
      - Area
+     - Row limit
      - Picture
    * - ``swaytrack_ea``
-     - 137.915 × 114.305 µm
-     - 15,764 µm²
+     - 113.460 × 105.490 µm
+     - 11,969 µm²
+     - 13,000 µm²
      - ``swaytrack_ea.png``
    * - ``swaytrack_buf``
      - 13.790 × 35.145 µm
      - 485 µm²
+     - 600 µm²
      - ``swaytrack_buf.png``
    * - ``swaytrack_trk``
-     - 299.280 × 144.615 µm
-     - 43,280 µm²
+     - 193.470 × 134.600 µm
+     - 26,041 µm²
+     - 26,400 µm²
      - ``swaytrack_trk.png``
 
-Every MIM capacitor of the tracking network and the EA's soft-start capacitor are stacked, a
-``cap_mim_m3_1`` device under a ``cap_mim_m3_2`` device. On those GDS files the MIM covers about
-5,300 µm² of the EA and 20,000 µm² of the tracking network. In the EA the halves of the two PMOS
-cascodes keep their abba order in three n-wells (``f1``, ``f2``, ``f1``), each with its own guard
-ring tapped to its source, while the folding sources share a well on VIN.
+The three cells take 38,495 µm² in all, against the 40,000 µm² (200 × 200 µm) that the architecture
+gives them.
+
+The soft-start capacitor and every capacitor of the tracking network are a ``cap_mim_m3_1`` under a
+``cap_mim_m3_2`` on the same two nodes, with one node on the outer plates (metal3 and metal5) and
+the other on the metal4 between them. The soft-start resistor and every resistor of the tracking
+network lie under the plates. On these GDS files the MIM covers about 3,900 µm² of the EA and 19,800
+µm² of the tracking network.
+
+In the EA the soft-start capacitor is three such columns along the top of the cell, with VSS on the
+outer plates and the soft-start node on the metal4. Its resistor, 2,000 µm of 0.35 µm
+``res_high_po`` in one snake of 56 segments, lies under the metal3 plate. The resistor's VREF end
+leaves below the snake, so that no other net runs over the resistor body. The halves of the two
+PMOS cascodes keep their abba order in three n-wells (``f1``, ``f2``, ``f1``), each with its own
+guard ring tapped to its source, while the folding sources share a well on VIN.
+
+The tracking network is six columns of one unit on each MIM layer, with plates 125 µm tall. From
+left to right they are the supply filter's capacitor, Cf, and Cc and its copy as two columns each,
+interleaved Cc, copy, Cc, copy with the copy's columns mirrored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 32
+
+   * - Column
+     - Width
+     - Outer plates
+     - Middle plate
+     - Under the plates
+   * - Supply filter, 10 pF
+     - 20.47 µm
+     - VSS
+     - filtered supply
+     - gate divider and the row of Mz and its replica, shared with Cf
+   * - Cf, 8 pF
+     - 16.6 µm
+     - VOUT
+     - FB
+     - gate divider and the row of Mz and its replica, shared with the filter
+   * - Cc, first column
+     - 30.41 µm
+     - Z
+     - EAO
+     - metal2 shield on EAO, then R_fix, R_s, their copies and the filter resistor
+   * - Copy, first column
+     - 30.41 µm
+     - ZR
+     - EAX
+     - metal2 shield on EAX, then the same mix of segments
+   * - Cc and copy, second columns
+     - 30.41 µm
+     - Z, ZR
+     - EAO, EAX
+     - nothing
+
+The widths are those of the ``cap_mim_m3_1`` units, and the ``cap_mim_m3_2`` units are 0.8 µm
+narrower. The branch resistors are interleaved about the axis between the first Cc column and the
+first copy column, so that both columns cover the same mix. The gate divider and the Mz row face
+only VSS and VOUT. Over the shields the branch resistors couple to EAO or EAX rather than to Z,
+which keeps Z's capacitance to VSS low, and the shields add under 1 % to Cc and its copy
+(``doc/notes/trk_area.rst``).
 
 .. image:: swaytrack_ea.png
 .. image:: swaytrack_buf.png
@@ -1041,19 +1110,13 @@ ring tapped to its source, while the folding sources share a well on VIN.
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. In the sign-off run every row of
-``signoff/swaytrack.toml`` and ``signoff/swaytrack_range.toml`` is met, and the main configuration
-ends SIGNOFF OPEN on its one goal.
+``signoff/pending`` is empty. In the release run every row of the five configurations is met, and
+each ended SIGNOFF PASS. The items below are limits of the design that no row holds.
 
-- Core area. The goal ``core_area_um2``, the sum of the three drawn cells' ``area_um2``, is at most
-  40,000 µm², the architecture's 200 × 200 µm. The drawn core takes 59,529 µm² (15,764, 485 and
-  43,280 µm²) with the large capacitors stacked. The loop needs 98 pF of MIM (Cc and its copy of
-  30 pF each, the soft start's 20 pF, the filter's 10 pF and Cf's 8 pF), about 24,500 µm² even
-  stacked, and about 14 MΩ of ``res_high_po`` in the drawn blocks.
 - Reverse current. Nothing blocks the discharge of the output into VIN when the input is removed
   (see Input below the output).
-- Model above 50 kHz. The model's PSRR reads 1.5 to 1.9 dB under that of the transistors at 100 kHz
-  and up to 7.1 dB under it near 400 kHz (see Curves). Its 100 kHz figures are therefore
+- Model above 50 kHz. The model's PSRR reads 1.2 to 1.7 dB under that of the transistors at 100 kHz
+  and up to 6.2 dB under it near 400 kHz (see Curves). Its 100 kHz figures are therefore
   conservative.
 - Undrawn blocks. The bias, the pass device, the divider and the top level are not drawn, so they
   are simulated as schematic with estimated wire loads.

@@ -281,7 +281,8 @@ another run.
      - misses the architecture's core area
      - Every large MIM capacitor is stacked on both MIM layers. The core area is a goal of the main
        configuration and stands in ``signoff/pending`` with its figure.
-     - ``core_area_um2``: 59,529 µm² against 40,000 (86,619 µm² before).
+     - ``core_area_um2``: 59,529 µm² against 40,000 (86,619 µm² before). The goal has since given
+       way to one area row a block (see the review of the core area).
    * - 8
      - In a fresh clone ``make demo`` did not build the layout, so every run reported a missing
        ``build/layout/swaytrack_ea.gds`` and no row was measured.

@@ -27,12 +27,12 @@ The 1.2 V reference comes from outside the IP.
 
 ## Results
 
-Every figure is the worst over the conditions of its row, from `.ci/run` in a fresh clone of commit
-f4164ec with an empty HOME, which ran `signoff run` on each configuration. The EA, the buffer and
-the tracking network are simulated from their extracted layouts ("extracted" below). The bias, the
-pass device and the divider are not drawn and are simulated from their schematics with junction
-areas and estimated wire loads between the blocks. The mismatch rows use 30 fixed-seed samples at
-each corner, the others none.
+Every figure is the worst over the conditions of its row, from the release runs: `signoff run
+--release` on each configuration in `signoff/`, on commit e661120 (see Release below). The EA, the
+buffer and the tracking network are simulated from their extracted layouts ("extracted" below). The
+bias, the pass device and the divider are not drawn and are simulated from their schematics with
+junction areas and estimated wire loads between the blocks. The mismatch rows use 30 fixed-seed
+samples at each corner, the others none.
 
 `signoff/swaytrack.toml` holds the specification's rows at its three corners. tt is 3.3 V and
 27 °C, slow is ss with high resistors and capacitors at 2.7 V and −40 °C, and fast is ff with low
@@ -43,34 +43,37 @@ as the definition of dropout requires.
 |---|---|---|---|---|---|
 | `function_tt` output at 10 mA | 1.746 to 1.854 V | 1.7953 V | tt | extracted | met |
 | `function` output at 10 mA | 1.746 to 1.854 V | 1.7941 V | fast | extracted | met |
-| `pm` phase margin, 10 µA to 50 mA | ≥ 45° | 65.6° | fast, 100 µA, 10 mΩ | extracted | met |
-| `pm_stretch` (stretch) | ≥ 55° | 65.6° | fast, 100 µA, 10 mΩ | extracted | met |
-| `undershoot` 100 µA to 50 mA in 1 µs | ≤ 120 mV | 38.2 mV | slow, 10 mΩ | extracted | met |
+| `pm` phase margin, 10 µA to 50 mA | ≥ 45° | 65.4° | fast, 10 µA, 10 mΩ | extracted | met |
+| `pm_stretch` (stretch) | ≥ 55° | 65.4° | fast, 10 µA, 10 mΩ | extracted | met |
+| `undershoot` 100 µA to 50 mA in 1 µs | ≤ 120 mV | 38.7 mV | slow, 10 mΩ | extracted | met |
 | `recovery` to within 1 % | ≤ 20 µs | 12.3 µs | slow, 10 mΩ | extracted | met |
-| `psrr_1k` at 10 mA | ≥ 55 dB | 64.9 dB | slow, 100 mΩ | extracted | met |
-| `psrr_100k` at 10 mA | ≥ 26 dB | 47.6 dB | fast, 10 mΩ | extracted | met |
-| `psrr_100k_stretch` (stretch) | ≥ 40 dB | 47.6 dB | fast, 10 mΩ | extracted | met |
+| `psrr_1k` at 10 mA | ≥ 55 dB | 63.4 dB | slow, 10 mΩ | extracted | met |
+| `psrr_100k` at 10 mA | ≥ 26 dB | 46.6 dB | fast, 10 mΩ | extracted | met |
+| `psrr_100k_stretch` (stretch) | ≥ 40 dB | 46.6 dB | fast, 10 mΩ | extracted | met |
 | `dropout` at 50 mA | ≤ 300 mV | 235.3 mV | slow, 85 °C | extracted | met |
-| `accuracy_low`, mean − 3σ | ≥ 1.746 V | 1.7844 V | fast | extracted | met |
-| `accuracy_high`, mean + 3σ | ≤ 1.854 V | 1.8077 V | slow | extracted | met |
-| `iq` with no load | ≤ 60 µA | 27.9 µA | tt | extracted | met |
-| `startup_settle` to within 3 % | ≤ 200 µs | 150.7 µs | slow, 36 Ω | extracted | met |
-| `startup_overshoot` | ≤ 5 % | 0.013 % | fast, no load | extracted | met |
-| `bias_startup` bias 200 µs after the ramp | ≥ 0.5 µA | 1.27 µA | slow | extracted | met |
-| `model_agreement` model against transistors, PSRR at 10 kHz, 10 mA, 3.3 V | ≤ 3 dB | 0.24 dB | fast | model and extracted | met |
-| `restart_settle` (own) after a 100 µs drop-out | ≤ 200 µs | 152.9 µs | slow, 36 Ω | extracted | met |
-| `restart_overshoot` (own) | ≤ 5 % | 0.013 % | fast, no load | extracted | met |
-| `line_deviation` (own) 2.7 to 5.5 V step and back | ≤ 120 mV | 17.5 mV | fast, 100 ns, 50 mA | extracted | met |
-| `line_softstart` (own) soft-start node drop | ≤ 10 mV | 3.27 mV | fast, 100 ns, 50 mA | extracted | met |
-| `psrr_1k_mismatch` (own) every sample | ≥ 55 dB | 60.18 dB | slow, 100 mΩ | extracted | met |
-| `psrr_100k_mismatch` (own) every sample | ≥ 26 dB | 45.41 dB | slow, 10 mΩ | extracted | met |
-| `startup_settle_mismatch` (own) every sample | ≤ 200 µs | 151.0 µs | slow, 36 Ω | extracted | met |
+| `accuracy_low`, mean − 3σ | ≥ 1.746 V | 1.7847 V | fast | extracted | met |
+| `accuracy_high`, mean + 3σ | ≤ 1.854 V | 1.8090 V | slow | extracted | met |
+| `iq` with no load | ≤ 60 µA | 27.8 µA | tt | extracted | met |
+| `startup_settle` to within 3 % | ≤ 200 µs | 149.8 µs | slow, 36 Ω | extracted | met |
+| `startup_overshoot` | ≤ 5 % | 0.014 % | fast, no load | extracted | met |
+| `bias_startup` bias 200 µs after the ramp | ≥ 0.5 µA | 1.30 µA | slow | extracted | met |
+| `model_agreement` model against transistors, PSRR at 10 kHz, 10 mA, 3.3 V | ≤ 3 dB | 0.18 dB | fast | model and extracted | met |
+| `restart_settle` (own) after a 100 µs drop-out | ≤ 200 µs | 152.0 µs | slow, 36 Ω | extracted | met |
+| `restart_overshoot` (own) | ≤ 5 % | 0.014 % | fast, no load | extracted | met |
+| `line_deviation` (own) 2.7 to 5.5 V step and back | ≤ 120 mV | 19.1 mV | fast, 100 ns, 50 mA | extracted | met |
+| `line_softstart` (own) soft-start node drop | ≤ 10 mV | 4.40 mV | fast, 100 ns, 50 mA | extracted | met |
+| `psrr_1k_mismatch` (own) every sample | ≥ 55 dB | 60.27 dB | slow, 10 mΩ | extracted | met |
+| `psrr_100k_mismatch` (own) every sample | ≥ 26 dB | 44.63 dB | slow, 10 mΩ | extracted | met |
+| `startup_settle_mismatch` (own) every sample | ≤ 200 µs | 150.0 µs | slow, 36 Ω | extracted | met |
 | `startup_overshoot_mismatch` (own) every sample | ≤ 5 % | 0.019 % | fast, no load | extracted | met |
-| `bias_startup_mismatch` (own) every sample | ≥ 0.5 µA | 0.895 µA | slow | extracted | met |
-| `model_psrr_1k` (own) model PSRR at 1 kHz, 10 mA, 3.3 V | ≥ 55 dB | 65.92 dB | slow | model | met |
-| `core_area_um2` (own goal) EA, buffer and tracking network | ≤ 40,000 µm² | 59,529 µm² | drawn | layout | missed, pending |
-| output noise, 10 Hz to 100 kHz, 10 mA, 3.3 V (no row) | none | 46.3 µV rms | fast | extracted | printed |
-| output noise, the same from the model (no row) | none | 46.1 µV rms | fast | model | printed |
+| `bias_startup_mismatch` (own) every sample | ≥ 0.5 µA | 0.926 µA | slow | extracted | met |
+| `model_psrr_1k` (own) model PSRR at 1 kHz, 10 mA, 3.3 V | ≥ 55 dB | 64.31 dB | slow | model | met |
+| `area_ea` (own) drawn EA | ≤ 13,000 µm² | 11,969 µm² | drawn | layout | met |
+| `area_buf` (own) drawn buffer | ≤ 600 µm² | 485 µm² | drawn | layout | met |
+| `area_trk` (own) drawn tracking network | ≤ 26,400 µm² | 26,041 µm² | drawn | layout | met |
+| core area, the three rows above together (no row) | the architecture's 40,000 µm² | 38,495 µm² | drawn | layout | printed |
+| output noise, 10 Hz to 100 kHz, 10 mA, 3.3 V (no row) | none | 48.5 µV rms | fast | extracted | printed |
+| output noise, the same from the model (no row) | none | 48.2 µV rms | fast | model | printed |
 
 `signoff/swaytrack_range.toml` holds the phase margin and PSRR over the whole range that the
 specification allows, on the extracted core. Its corners are tt with typical passives and every
@@ -80,24 +83,39 @@ there.
 
 | row | limit | figure | where | points | status |
 |---|---|---|---|---|---|
-| `range_pm` phase margin, 10 µA to 50 mA, 10 and 100 mΩ | ≥ 45° | 62.4° | fs low, 2.7 V, 85 °C, 100 µA, 10 mΩ | 792 | met |
-| `range_pm_stretch` (stretch) | ≥ 55° | 62.4° | the same | 792 | met |
-| `range_psrr_1k` at 10 mA | ≥ 55 dB | 62.5 dB | ff high, 2.7 V, 85 °C, 100 mΩ | 88 | met |
-| `range_psrr_100k` at 10 mA | ≥ 26 dB | 45.6 dB | ff low, 2.7 V, −40 °C, 10 mΩ | 88 | met |
-| `range_psrr_100k_stretch` (stretch) | ≥ 40 dB | 45.6 dB | the same | 88 | met |
+| `range_pm` phase margin, 10 µA to 50 mA, 10 and 100 mΩ | ≥ 45° | 62.2° | fs low, 2.7 V, 85 °C, 100 µA, 10 mΩ | 792 | met |
+| `range_pm_stretch` (stretch) | ≥ 55° | 62.2° | the same | 792 | met |
+| `range_psrr_1k` at 10 mA | ≥ 55 dB | 61.2 dB | ff high, 2.7 V, 85 °C, 10 mΩ | 88 | met |
+| `range_psrr_100k` at 10 mA | ≥ 26 dB | 44.7 dB | ff low, 2.7 V, −40 °C, 10 mΩ | 88 | met |
+| `range_psrr_100k_stretch` (stretch) | ≥ 40 dB | 44.7 dB | the same | 88 | met |
 | `range_ea_gain` (own) EA gain into the buffer | ≥ 70 dB | 80.5 dB | ff high, 2.7 V, 85 °C | 44 | met |
 | `range_rz_light` (own) R_z at 10 µA | 0.9 to 1.8 MΩ | 1.02 to 1.65 MΩ | fs low, 2.7 V, −40 °C and ff high, 5.5 V, 85 °C | 44 | met |
 
-`swaytrack` ended SIGNOFF OPEN, with the core area goal open and on `signoff/pending`, and
-`swaytrack_range` and the three block configurations ended SIGNOFF PASS. The planted circuit faults
-are caught: `tests/faults/mz_gate_at_source.patch` (the gates of Mz and its replica tied to their
-source in the schematic and the layout) by `pm`, and `tests/faults/bias_resistor_decimal.patch`
-(the bias resistor at l = 305 in place of 30.5) by `model_psrr_1k`. The layout fault
-`tests/faults/trk_zr_shorted_to_z.patch` is caught by LVS in the tracking network's configuration.
-The `start` bench also prints the peak supply current during the 10 µs ramp for the datasheet, at
-most 378 mA (fast, 36 Ω). The whole `.ci/run`, with `make demo` and `make test`, took 16 min 47 s
-on 8 cores, of which the range configuration took about 4 min. Because the core area goal is open,
-`signoff run --release` was not run.
+The planted circuit faults are caught: `tests/faults/mz_gate_at_source.patch` (the gates of Mz and
+its replica tied to their source in the schematic and the layout) by `pm`, and
+`tests/faults/bias_resistor_decimal.patch` (the bias resistor at l = 305 in place of 30.5) by
+`model_psrr_1k`. The layout fault `tests/faults/trk_zr_shorted_to_z.patch` is caught by LVS in the
+tracking network's configuration. The `start` bench also prints the peak supply current during the
+10 µs ramp for the datasheet, at most 382 mA at the corners (fast, 36 Ω) and 426 mA over the
+mismatch samples (fast, 36 Ω, sample 12).
+
+## Release
+
+The specification's scope is released at commit e661120. `signoff/pending` was empty, and
+`signoff run CONFIG --release -j 5 --out build/release/NAME` ran on each configuration in
+`signoff/`, one after another on 8 cores, which for part of the time a 3-core run in another worktree shared:
+
+| configuration | verdict | time |
+|---|---|---|
+| `signoff/swaytrack_ea.toml` | SIGNOFF PASS | 7 s |
+| `signoff/swaytrack_buf.toml` | SIGNOFF PASS | 4 s |
+| `signoff/swaytrack_trk.toml` | SIGNOFF PASS | 16 s |
+| `signoff/swaytrack.toml` | SIGNOFF PASS | 8 min 47 s |
+| `signoff/swaytrack_range.toml` | SIGNOFF PASS | 3 min 32 s |
+
+The runs were made on 2026-12-25. The commits that followed, up to the one that wrote this table,
+change documentation only; `git diff e661120 HEAD -- spice layout benches model signoff tests`
+lists any design change since.
 
 ## Model
 
@@ -111,11 +129,11 @@ integration, margins and inputs are tested in `tests/test_model.py`.
 
 | corner | model PSRR at 10 kHz | transistors | difference | model noise | transistor noise |
 |---|---|---|---|---|---|
-| tt | 49.19 dB | 49.38 dB | 0.19 dB | 42.5 µV rms | 42.7 µV rms |
-| slow | 48.68 dB | 48.81 dB | 0.13 dB | 38.0 µV rms | 38.2 µV rms |
-| fast | 49.72 dB | 49.97 dB | 0.24 dB | 46.1 µV rms | 46.3 µV rms |
+| tt | 48.14 dB | 48.27 dB | 0.14 dB | 44.2 µV rms | 44.5 µV rms |
+| slow | 47.81 dB | 47.90 dB | 0.09 dB | 39.3 µV rms | 39.6 µV rms |
+| fast | 48.46 dB | 48.64 dB | 0.18 dB | 48.2 µV rms | 48.5 µV rms |
 
-The figures are from the run of commit f4164ec above, at 10 mA and 3.3 V, noise from 10 Hz to
+The figures are from the release run of `signoff/swaytrack.toml` on commit e661120, at 10 mA and 3.3 V, noise from 10 Hz to
 100 kHz. `make model` runs the model bench at the three corners and prints its sweeps over load and
 frequency, which are recorded in the datasheet.
 
@@ -130,26 +148,31 @@ layout pictures (`doc/plot_layout.py`, which needs the KLayout Python module in 
 ## Layout
 
 The EA, the buffer and the tracking network are drawn by the Magic Tcl scripts in `layout/` from the
-kit's device generators, and `make layout` builds them into `build/layout/`. Each has its own
-sign-off configuration of kind `analog` (`signoff/swaytrack_ea.toml`, `swaytrack_buf.toml`,
-`swaytrack_trk.toml`) with DRC in KLayout and Magic, LVS, extraction and one bench of the block loaded
-by its next stage. All three ended SIGNOFF PASS in the `.ci/run` of commit f4164ec above.
+kit's device generators, with the helpers they share (rectangles, placement, pins and via stacks)
+in `layout/draw.tcl`, and `make layout` builds them into `build/layout/`. Each has its own sign-off
+configuration of kind `analog` (`signoff/swaytrack_ea.toml`, `swaytrack_buf.toml`,
+`swaytrack_trk.toml`) with DRC in KLayout and Magic, LVS, extraction and one bench of the block
+loaded by its next stage. All three ended SIGNOFF PASS in the release runs of commit e661120, and
+the main configuration holds each block's area as a row at the architecture's budget.
 
-| cell | size | area | block row | figure (extracted) |
-|---|---|---|---|---|
-| `swaytrack_ea` | 137.92 × 114.30 µm | 15,764 µm² | `ea_gain` ≥ 70 dB | 81.90 dB (fast) |
-| `swaytrack_buf` | 13.79 × 35.14 µm | 485 µm² | `pg_pole` ≥ 100 kHz | 208.9 kHz (tt) |
-| `swaytrack_trk` | 299.28 × 144.62 µm | 43,280 µm² | `rz_light` 0.9 to 1.8 MΩ | 1.301 to 1.378 MΩ |
+| cell | size | area | area row | block row | figure (extracted) |
+|---|---|---|---|---|---|
+| `swaytrack_ea` | 113.46 × 105.49 µm | 11,969 µm² | ≤ 13,000 µm² | `ea_gain` ≥ 70 dB | 81.90 dB (fast) |
+| `swaytrack_buf` | 13.79 × 35.15 µm | 485 µm² | ≤ 600 µm² | `pg_pole` ≥ 100 kHz | 208.9 kHz (tt) |
+| `swaytrack_trk` | 193.47 × 134.60 µm | 26,041 µm² | ≤ 26,400 µm² | `rz_light` 0.9 to 1.8 MΩ | 1.301 to 1.378 MΩ |
+| the three | | 38,495 µm² | the architecture's 40,000 µm² | | |
 
 ![EA](doc/swaytrack_ea.png) ![buffer](doc/swaytrack_buf.png) ![tracking network](doc/swaytrack_trk.png)
 
 The pictures are made by `make plots` with `doc/plot_layout.py` and the KLayout Python module
-(`PYTHON_EXE`). The MIM capacitors of the tracking network and the EA's soft-start capacitor are
-stacked on both MIM layers. The three blocks still take 59,529 µm² against the architecture's
-200 × 200 µm, because the loop needs 98 pF of MIM and about 14 MΩ of res_high_po, and
-`signoff/pending` lists the goal. The trk configuration plants a layout fault,
-`tests/faults/trk_zr_shorted_to_z.patch` (a via that shorts the replica's Z node to the main one),
-which LVS catches.
+(`PYTHON_EXE`). Every MIM capacitor is stacked on both MIM layers, and every poly resistor lies
+under a MIM plate that faces a quiet node: the EA's soft-start resistor under its capacitor's VSS
+plate, and in the tracking network the gate divider and Mz under the supply filter and Cf (whose
+outer plates are VOUT), and R_fix, R_s and the filter resistor with their copies under the first Cc
+and copy columns, over metal2 shields tied to EAO and EAX. `doc/notes/ea_area.rst` and
+`doc/notes/trk_area.rst` give the floor plans and the attempts. The trk configuration plants a
+layout fault, `tests/faults/trk_zr_shorted_to_z.patch` (a via that shorts the replica's Z node to
+the main one), which LVS catches.
 
 ## Crossings
 
@@ -180,10 +203,10 @@ holds (see the datasheet).
 | cell | ports | circuit |
 |---|---|---|
 | `swaytrack_bias` | `vin vss nb pb pc nc` | Beta multiplier, K = 4, 2 µA a branch at tt, cascoded against the supply, with a start-up kick and a leak of under 0.3 µA |
-| `swaytrack_ea` | `vin vss vref fb eao eax nb pb pc nc` | NMOS-input folded cascode, 6 µA tail, PMOS cascodes each in a well on its own source, wide-swing cascode mirror with its input brought out as EAX, cascoded bleed on EAO. VREF enters through a 1.5 MΩ, 20 pF soft start, which a reset empties at every supply rise |
+| `swaytrack_ea` | `vin vss vref fb eao eax nb pb pc nc` | NMOS-input folded cascode, 6 µA tail, PMOS cascodes each in a well on its own source, wide-swing cascode mirror with its input brought out as EAX, cascoded bleed on EAO. VREF enters through a 2 MΩ, 15 pF soft start, which a reset empties at every supply rise |
 | `swaytrack_buf` | `vin vss eao pg` | NMOS common source into a PMOS diode of two pass fingers (ratio 165), with R_N of 150 kΩ from VIN to PG |
 | `swaytrack_pass` | `vin pg vout` | PMOS, W = 6.6 mm in 330 fingers, L = 0.5 µm |
-| `swaytrack_trk` | `vin vss pg eao eax vout fb` | Mz, four PMOS of W/L = 80 at L = 0.5 µm in series, with their gates on a tap 2 % of the way from PG to VOUT, in series with R_s of 300 kΩ and in parallel with R_fix of 3 MΩ, into Cc of 30 pF at EAO. A matched replica into EAX cancels the supply ripple. Both return to VIN through 400 kΩ with 10 pF to VSS. Cf of 8 pF across R1. Every MIM capacitor is stacked on both MIM layers |
+| `swaytrack_trk` | `vin vss pg eao eax vout fb` | Mz, four PMOS of W/L = 80 at L = 0.5 µm in series, with their gates on a tap 2 % of the way from PG to VOUT, in series with R_s of 300 kΩ and in parallel with R_fix of 3 MΩ, into Cc of 30 pF at EAO. A matched replica into EAX cancels the supply ripple. Both return to VIN through 400 kΩ with 10 pF to VSS. Cf of 8 pF across R1, with VOUT on its outer plates. Every MIM capacitor is stacked on both MIM layers, with the resistors and Mz under the plates |
 | `swaytrack_div` | `vout fb vss` | Six 100 kΩ res_high_po units, R1 : R2 = 1 : 2 |
 
 Each cell is a hand-written subcircuit in `spice/`, and `spice/swaytrack.spice` connects them with
@@ -194,6 +217,6 @@ from their data files and is tested in `tests/`.
 
 ## Design notes
 
-The review of the plan, the review of the first circuit, the review of the range and the cases
-they raised are in `doc/design_review.rst`. Design failures met while building, each with its cause and fix, are in
-`doc/notes/`.
+The review of the plan, the review of the first circuit, the review of the range, the review of the
+core area and the cases they raised are in `doc/design_review.rst`. Design failures met while
+building, each with its cause and fix, are in `doc/notes/`.
