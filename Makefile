@@ -105,10 +105,14 @@ crossings: layout
 	signoff sim crossings/swaytrack_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # reverse current with the input pulled to 0 V
-# no row judges this bench, so its table is empty and the figures are read from the run logs
+# no row judges this bench, so its table is empty and the figures are read from the run logs;
+# a run without its log or without either figure fails
 .PHONY: reverse
 reverse: layout
 	signoff sim signoff/swaytrack.toml reverse --corner tt,slow,fast --at iload=10u,50m --samples 0 -j $(JOBS) --out build/reverse
-	@for run in build/reverse/spec/reverse/*/; do \
+	@set -e; for run in build/reverse/spec/reverse/*/; do \
+	  for name in irev_peak_ma vrev_peak_v; do \
+	    grep -q "^$$name = " $$run/run.log || { echo "no $$name in $$run/run.log" >&2; exit 1; }; \
+	  done; \
 	  echo "$$(basename $$run): $$(grep -E '^(irev_peak_ma|vrev_peak_v) = ' $$run/run.log | tr '\n' ' ')"; \
 	done
