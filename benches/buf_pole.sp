@@ -4,7 +4,7 @@
 vsup sup 0 {vdd}
 rsup sup vin 10m
 xbuf vin 0 eao pg swaytrack_buf
-xpass vin pg vout swaytrack_pass
+xpass vin pg vout vin 0 swaytrack_pass
 cout vout cesr 1u
 resr cesr 0 10m
 iload vout 0 10u

@@ -12,7 +12,7 @@ rref refsrc vref 10k
 xbias vin 0 nb pb pc nc swaytrack_bias
 xdut vin 0 vref fb eao eax nb pb pc nc swaytrack_ea
 xbuf vin 0 eao pg swaytrack_buf
-xpass vin pg vout swaytrack_pass
+xpass vin pg vout vin 0 swaytrack_pass
 xdiv vout fbdiv 0 swaytrack_div
 cout vout cesr 1u
 resr cesr 0 10m

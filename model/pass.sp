@@ -2,7 +2,7 @@
 vvin vin 0 3.3
 vpg pg 0 dc 2.3 ac 0
 vvout vout 0 dc 1.8 ac 0
-xpass vin pg vout swaytrack_pass
+xpass vin pg vout vin 0 swaytrack_pass
 
 .control
 set wr_singlescale

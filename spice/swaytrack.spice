@@ -2,7 +2,7 @@
 xbias vin vss nb pb pc nc swaytrack_bias
 xea vin vss vref fbe eao eax nb pb pc nc swaytrack_ea
 xbuf vin vss eao pg swaytrack_buf
-xpass vinp pg voutp swaytrack_pass
+xpass vinp pg voutp vinp vss swaytrack_pass
 xtrk vin vss pg eao eax vout fbd swaytrack_trk
 xdiv vout fbd vss swaytrack_div
 
