@@ -5,6 +5,7 @@
 .include spice/swaytrack_buf.spice
 .include spice/swaytrack_pass.spice
 .include spice/swaytrack_div.spice
+.include spice/swaytrack_rev.spice
 .param iload=10u esr=10m
 
 vsup vsrc 0 {vdd}

@@ -322,7 +322,7 @@ def plot_line_step(runs, doc):
 def plot_dropout(runs, doc):
     fig, (axis,) = figure()
     for corner in CORNERS:
-        _, vin, vout = read_table(runs.pick("drop", "drop.dat", corner), ("v-sweep", "v(vin)", "v(vout)"))
+        _, vin, vout = read_table(runs.pick("drop", "drop.dat", corner), ("time", "v(vin)", "v(vout)"))
         axis.plot(vin, vout, color=COLOURS[corner], linewidth=1.2, label=corner_label(runs.corners[corner], supply=False))
 
     finish(fig, axis, "VIN (V)", "VOUT (V)", "Output through dropout at 50 mA", doc / "dropout.png", place="lower right")

@@ -1,8 +1,11 @@
 .subckt swaytrack_core vin vref vout vss fbe fbd
 xbias vin vss nb pb pc nc swaytrack_bias
 xea vin vss vref fbe eao eax nb pb pc nc swaytrack_ea
-xbuf vin vss eao pg swaytrack_buf
-xpass vinp pg voutp vinp vss swaytrack_pass
+* the buffer's diode and r_n hang from the switched well, so that neither feeds pg into a
+* collapsed input
+xbuf vw vss eao pg swaytrack_buf
+xpass vinp pg voutp vw vss swaytrack_pass
+xrev vin vout vss pg vw eao swaytrack_rev
 xtrk vin vss pg eao eax vout fbd swaytrack_trk
 xdiv vout fbd vss swaytrack_div
 
@@ -21,6 +24,7 @@ ceax eax vss 20f
 cfbe fbe vss 20f
 cfbd fbd vss 20f
 cpg pg vin 100f
+cvw vw vss 20f
 .ends swaytrack_core
 
 .subckt swaytrack vin vref vout vss
