@@ -3,8 +3,8 @@ PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_BENCHES := func stab step psrr drop acc iq start biasup restart line
-DRAWN := swaytrack_ea swaytrack_buf swaytrack_trk
-CELLS := swaytrack_bias $(DRAWN) swaytrack_pass swaytrack_div
+DRAWN := swaytrack_ea swaytrack_buf swaytrack_trk swaytrack_pass
+CELLS := swaytrack_bias $(DRAWN) swaytrack_div
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo test measure-test signoff pending layout plots crossings clean
@@ -32,6 +32,16 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout/$*
 	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -n 30 build/layout/$*.log; exit 1; }
 	test -s $@
+
+# the pass device's own netlist, its fingers merged into one device, for the configurations that
+# simulate the whole regulator
+MERGED := build/merged/swaytrack_pass.spice
+.PHONY: merged
+merged: $(MERGED)
+
+$(MERGED): build/layout/swaytrack_pass.gds signoff/swaytrack_pass.toml layout/merge_pass.py
+	signoff extract signoff/swaytrack_pass.toml swaytrack_pass
+	$(PYTHON) layout/merge_pass.py build/extracted/swaytrack_pass.spice $@
 
 plots: $(DRAWN:%=doc/%.png) curves
 
