@@ -4,7 +4,8 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_BENCHES := func stab step psrr drop acc iq start biasup restart line
 DRAWN := swaytrack_ea swaytrack_buf swaytrack_trk swaytrack_pass
-CELLS := swaytrack_bias $(DRAWN) swaytrack_div
+CELLS := swaytrack_bias $(DRAWN) swaytrack_div swaytrack_rev
+MERGED := build/merged/swaytrack_pass.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: demo test measure-test signoff pending layout plots crossings clean
@@ -25,7 +26,7 @@ demo: layout
 
 test: measure-test pending layout signoff
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) $(MERGED)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$*
@@ -35,7 +36,6 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # the pass device's own netlist, its fingers merged into one device, for the configurations that
 # simulate the whole regulator
-MERGED := build/merged/swaytrack_pass.spice
 .PHONY: merged
 merged: $(MERGED)
 

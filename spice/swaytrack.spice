@@ -4,14 +4,10 @@ xea vin vss vref fbe eao eax nb pb pc nc swaytrack_ea
 * the buffer's diode and r_n hang from the switched well, so that neither feeds pg into a
 * collapsed input
 xbuf vw vss eao pg swaytrack_buf
-xpass vinp pg voutp vw vss swaytrack_pass
+xpass vin pg vout vw vss swaytrack_pass
 xrev vin vout vss pg vw eao swaytrack_rev
 xtrk vin vss pg eao eax vout fbd swaytrack_trk
 xdiv vout fbd vss swaytrack_div
-
-* pass device paths
-rvin vin vinp 0.05
-rvout voutp vout 0.05
 
 * wire loads between blocks
 * extraction covers only the inside of the drawn blocks, so these stay while the top level is not drawn
