@@ -34,5 +34,14 @@ let steps = abs(above[1,count-1] - above[0,count-2])
 let trip_edges = mean(steps)*length(steps)
 meas tran vout_low_v min v(vout)
 print trip_edges vout_low_v
+
+* vout - vin where the comparator first trips, to tell the mismatch samples apart
+if trip_edges > 0
+  let vrev = v(vout) - v(vin)
+  meas tran t_first when trip=0.7 rise=1
+  meas tran vrev_first find vrev at=$&t_first
+  let trip_mv = 1e3*vrev_first
+  print trip_mv
+end
 .endc
 .end

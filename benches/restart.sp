@@ -16,7 +16,7 @@ rl vout 0 {rload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin)
+save v(vout) v(vin) v(xdut.xcore.vw) v(xdut.xcore.xrev.trip)
 
 * final value: regulated output at the same supply, load and corner
 op
@@ -26,5 +26,20 @@ print vfinal_v
 tran 0.1u 560u
 let vfinal = 0*time + op1.vfinal_v
 wrdata restart.dat v(vout) vfinal v(vin)
+
+* one trip while the input is away and one release on its return at most, and the well at the
+* input before the drop-out and once the input is back
+let above = v(xdut.xcore.xrev.trip) gt 0.7
+let count = length(above)
+let steps = abs(above[1,count-1] - above[0,count-2])
+let trip_edges = mean(steps)*length(steps)
+let well_drop = v(vin) - v(xdut.xcore.vw)
+meas tran well_before max well_drop from=0 to=50u
+meas tran well_after max well_drop from=170u to=560u
+let well_drop_max = well_before
+if well_after > well_drop_max
+  let well_drop_max = well_after
+end
+print trip_edges well_drop_max
 .endc
 .end

@@ -15,7 +15,7 @@ rl vout 0 {rload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) i(vsup)
+save v(vout) v(vin) i(vsup) v(xdut.xcore.vw) v(xdut.xcore.xrev.trip)
 
 * final value: regulated output at the same supply, load and corner
 op
@@ -31,5 +31,14 @@ wrdata start_supply.dat i(vsup)
 meas tran isup_low min i(vsup) from=0 to=400u
 let iin_peak_ma = -isup_low*1e3
 print iin_peak_ma
+
+* the reverse comparator must stay released, and the well at the input, once the ramp is over
+let above = v(xdut.xcore.xrev.trip) gt 0.7
+let count = length(above)
+let steps = abs(above[1,count-1] - above[0,count-2])
+let trip_edges = mean(steps)*length(steps)
+let well_drop = v(vin) - v(xdut.xcore.vw)
+meas tran well_drop_max max well_drop from=15u to=400u
+print trip_edges well_drop_max
 .endc
 .end

@@ -20,15 +20,20 @@ XLK7 lk7 vss lk6 vw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=
 XLK8 nr vss lk7 vw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * common-gate comparator of vout against vin
-* The sinks are in strong inversion so their mismatch stays small, and 24 against 16 units leave
-* mb carrying more than its sink until vout is 8 to 15 mV above vin. Their 3.2 uA in all sets the
+* The sinks are in strong inversion so their mismatch stays small, and 24 against 15.5 units leave
+* mb carrying more than its sink until vout is 9 to 16 mV above vin. Their 3.2 uA in all sets the
 * speed, because mb's channel charge must leave x before it saturates.
 XMA g g vout vw sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=161 ps=161
 XRA g ga vss sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kOhm, drops the cascode's gate 0.1 V
 XN1 ga nr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 ad=7 as=7 pd=49 ps=49
 XMB x g vin vw sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=161 ps=161
 XMC d ga x vw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21 ; holds x under vout, mb saturated at the trip
-XN2 d nr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.6 as=4.6 pd=33 ps=33
+XN2 d nr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15.5 l=20 ad=4.5 as=4.5 pd=32 ps=32
+
+* release while vin is a threshold above vout
+* Without the bias, while vout is still low at start-up or in an operating-point search, nothing
+* else drives d: it fell while g floated up, and false trips tied the well to vout.
+XMR d vout vin vw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * hysteresis, two more units on d while tripped
 XN3 h nr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
