@@ -51,9 +51,9 @@ Figures
 -------
 
 Each figure is the worst over the row's conditions at that corner (loads, ESR, edges), from the
-``make crossings JOBS=4`` run on commit 2d8301e, whose design is that of the release commit e661120
+``make crossings JOBS=4`` run on commit 2d8301e, before reverse blocking and the drawn pass device
 (5 min 28 s on 4 cores, which other runs shared), with the EA, buffer and tracking network extracted
-and the bias, pass device and divider on the schematic. ``rz_light`` gives the one value at 10 µA.
+and the bias, pass device and divider on the schematic. The crossings have not been run since. ``rz_light`` gives the one value at 10 µA.
 The ``drop`` bench sets its own supply and runs at −40 and 85 °C, and the ``iq`` row is a
 typical-corner row of the specification that is shown here for reference.
 
