@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEMO_BENCHES := func stab step psrr drop acc iq start biasup restart line
+DEMO_BENCHES := func stab step psrr drop acc iq start biasup restart line reverse droplight
 DRAWN := swaytrack_ea swaytrack_buf swaytrack_trk swaytrack_pass
 CELLS := swaytrack_bias $(DRAWN) swaytrack_div swaytrack_rev
 MERGED := build/merged/swaytrack_pass.spice
@@ -23,6 +23,8 @@ demo: layout
 	  elif [ -f build/demo/netlists/$$cell.schematic.spice ]; then echo "| $$cell | schematic, spice/$$cell.spice |"; \
 	  else echo "no netlist of $$cell in build/demo/netlists" >&2; exit 1; fi; \
 	done
+	@echo
+	@echo "swaytrack_pass is simulated from $(MERGED), its extraction with the fingers merged."
 
 test: measure-test pending layout signoff
 
@@ -115,8 +117,8 @@ crossings: layout
 	signoff sim crossings/swaytrack_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # reverse current with the input pulled to 0 V
-# no row judges this bench, so its table is empty and the figures are read from the run logs;
-# a run without its log or without either figure fails
+# the rows judge the peak, the junctions and the rest current; this prints the peak and the largest
+# vout - vin of every run from its log, and a run without its log or either figure fails
 .PHONY: reverse
 reverse: layout
 	signoff sim signoff/swaytrack.toml reverse --corner tt,slow,fast --at iload=10u,50m --samples 0 -j $(JOBS) --out build/reverse

@@ -231,3 +231,42 @@ of ``notes/ea_gain_range.rst``. The first extracted run of ``make crossings`` ga
 (``notes/buf_pole_servo.rst``). The figures above are from a run after that fix, with the 2 MΩ, 15
 pF soft start and the tracking network drawn within its area row (``notes/ea_area.rst``,
 ``notes/trk_area.rst``).
+
+Reverse block at the crossings
+------------------------------
+
+The reverse block's shortest benches were run once at the six crossings on the design of commit
+80fef8a, outside CI, with the EA, buffer, tracking network and pass device extracted:
+``signoff sim crossings/swaytrack_crossings.toml reverse --corner ... --samples 0`` and the same
+for ``rev_trip`` with 30 mismatch samples. Every reverse row was met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at the crossings
+     - Where
+   * - ``reverse_peak``
+     - ≤ 20 mA
+     - 14.57 mA
+     - ``ff_high_cold``, 50 mA
+   * - ``reverse_junction``
+     - ≤ 0.3 V
+     - 0.113 V
+     - ``ff_high_hot``, 10 µA
+   * - ``reverse_rest``
+     - ≤ 1 µA
+     - 7.25 nA
+     - ``ff_high_hot``, 10 µA
+   * - ``reverse_trip_mismatch``
+     - 5 to 20 mV
+     - 6.93 to 17.92 mV
+     - ``slow_5v5`` and ``fast_2v7``, 180 samples
+   * - ``reverse_release_mismatch``
+     - ≥ 0 mV
+     - 2.33 mV
+     - ``slow_5v5``, sample 23
+
+The trip bench holds the input at 1.8 V, so a crossing that differs from a sign-off corner only in
+its supply gives that corner's trip.

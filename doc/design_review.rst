@@ -357,3 +357,111 @@ configurations ended SIGNOFF PASS.
        bench's whole-circuit ``.noise`` at 10 mA and 3.3 V: 386 nV/√Hz at 1 kHz and 44.5 µV rms
        from 10 Hz to 100 kHz at tt (39.6 slow, 48.5 fast), against 42.7 µV rms at tt with 1.5 MΩ and
        20 pF in the ``.ci/run`` of commit f4164ec.
+
+Review of reverse blocking and the drawn pass device
+----------------------------------------------------
+
+When the supply collapses under a charged output, the loop sits in dropout with PG near VSS, and
+the output capacitor drained back into VIN at up to 187 mA. The block ``swaytrack_rev`` now holds
+the pass device's and the buffer's n-well at the higher of VIN and VOUT and, once VOUT is 9 to 16 mV
+above VIN (corner means), pulls PG to VOUT and EAO to VSS. The pass device is drawn and simulated
+from its own extraction with the fingers merged. Findings 9 to 12 of the plan's review bear on this
+stage. The change then had one fresh review, which read only the specification, the architecture
+and the diff from commit 71e119d to a5bec8e, and gave the last three cases below.
+
+Figures in this table come from ``signoff run --release`` on every configuration in ``signoff/``
+on commit 80fef8a (the release runs), with the EA, buffer, tracking network and pass device
+extracted and the bias, divider and reverse block on the schematic, unless the row names another
+run. The timed ``make test`` on the same commit gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - 9
+     - At fast and 50 mA, VOUT − VIN grows at about 0.5 V/µs after the crossing, so 3 Ω of
+       channel passes 20 mA about 120 ns after it. At the trip the buffer still sinks 0.5 to
+       0.6 mA from PG, and a tripped block that drains VOUT through the well lets go again and
+       chatters at light load.
+     - blocks ``reverse_peak``
+     - Trip at 9 to 16 mV with about 5 mV of hysteresis. PG is pulled to VOUT and EAO to VSS, so
+       nothing drains VOUT while tripped. The comparator has its own bias, about 0.8 µA from VOUT
+       with a start-up leak from the well. The first comparator was too slow (26.4 mA) and was
+       rebuilt with a cascode on its input device (``notes/reverse_comparator_speed.rst``).
+     - ``reverse_peak`` at most 12.08 mA (fast, 50 mA), with the drive from VOUT under 0.7 V
+       111.9 ns after the crossing there (149.3 ns at tt, 167.6 ns at slow). ``droplight_edges``
+       two at most at both ramps. ``rev_bias_startup`` at least 0.667 µA (slow). Outside CI,
+       ``signoff sim signoff/swaytrack.toml droplight --corner slow,tt,fast --at ramp=2m --samples
+       30`` on the design of 80fef8a, with a mismatch row added for the run only: at most two edges
+       in all 93 runs, the lowest trip 7.28 mV (slow, sample 8). At fast the output followed the
+       input down without a trip in 20 runs.
+   * - 10
+     - After a fall from 5.5 V, about 0.3 nC in Cc, its copy and the supply filter returns to VIN
+       over about 100 µs, so a rest-current row read early judges stored charge. At 50 mA the
+       load empties VOUT in 36 µs.
+     - blocks the project's rest-current row
+     - ``reverse_rest`` runs at 10 µA only and reads 1 ms after VIN reaches 0 V. The bench also
+       prints the current at 60 and 160 µs and the charge returned after VIN reaches 0 V.
+     - ``reverse_rest`` at most 3.78 nA (fast). At fast and 10 µA, 4.15 µA at 60 µs, 0.423 µA at
+       160 µs and 0.267 nC returned. ``reverse_junction`` at most 0.101 V (fast, 10 µA).
+   * - 11
+     - A pass device row read at 2.7 V would pass a drawn device whose metal and triode
+       resistance at VIN = 2.05 V miss the dropout row.
+     - blocks the pass device's row, or hides a miss of ``dropout``
+     - ``ron_dropout`` is read at ss, 85 °C, VIN 2.05 V, PG 0.3 V and 50 mA on the rc extraction,
+       channel and metal together.
+     - ``ron_dropout`` 3.217 Ω against 5.4 Ω (2.962 Ω on the schematic, so the metal adds about
+       0.25 Ω). ``dropout`` at most 232.3 mV (slow, 85 °C) with the pass device extracted, 225.9 mV
+       with it on the schematic on commit 14b3463. ``well_drop`` at most 21.4 mV.
+   * - 12
+     - One MOS a finger would take every bench from about 133 MOS to 462 and CI well past 30
+       minutes.
+     - blocks CI's 30 minutes
+     - The main and range configurations simulate the pass device from ``build/merged``, its
+       extraction with the 330 fingers merged into one device and each port's metal lumped into
+       one resistor, every capacitance kept (``layout/merge_pass.py``, ``make merged``, 13 tests in
+       ``tests/test_merge_pass.py``).
+     - ``signoff run signoff/swaytrack_pass.toml``: DRC, LVS and the row pass. The merged netlist
+       gives 3.216 Ω at the row's point against 3.217 Ω from the full extraction. ``make test`` on
+       commit 80fef8a took 16 min 08 s on 8 cores.
+   * - R1
+     - Operating-point searches at ss and −40 °C fell back to a transient with the output at
+       −1.9 to −4.2 V: in ``make test`` on commit a5bec8e ``accuracy_low`` read −5.12 V and
+       ``pm`` and the start-up mismatch rows were not measured.
+     - blocks the release
+     - A PMOS from VIN to the comparator's output, gate on VOUT, holds it released whenever VIN
+       is a threshold above VOUT. The start-up leak and a weaker EAO pull-down came first and were
+       not enough (``notes/rev_operating_point.rst``).
+     - Every row of ``signoff/swaytrack.toml`` met. Copies of the 24 decks whose searches had
+       failed all converged to the regulated output.
+   * - R2
+     - At start-up the unbiased comparator tripped while VIN was far above VOUT: four pulses at
+       tt with no load, VIN − VW up to 0.96 V, and 1.21 A from the supply at fast.
+     - forward-biased well junction, wrong-way drive of PG
+     - The same PMOS. The start-up and restart benches print the trip edges and VIN − VW, held by
+       rows (``notes/reverse_start_trips.rst``).
+     - ``start_trips`` none, ``restart_trips`` two, ``start_well`` at most 34.0 mV and
+       ``restart_well`` at most 30.4 mV (fast, 36 Ω). Peak supply current in the ramp 371 mA
+       (fast, 36 Ω).
+   * - R3
+     - With 24 against 16 sink units the slow trip had mean − 3σ of 4.93 mV, under the 5 mV of
+       ``reverse_trip_mismatch``, which held only by its 30 samples.
+     - margin on ``reverse_trip_mismatch``
+     - 15.5 units on the output side, which raises the trip by about 1 mV.
+     - ``reverse_trip_mismatch`` 6.93 to 17.92 mV. Mean − 3σ 6.03 mV at slow, mean + 3σ 19.34 mV
+       at fast (σ 1.14 mV). ``reverse_release_mismatch`` at least 2.33 mV.
+
+The fresh review also checked and found sound: the peak at the cold fast and hot slow crossings
+(13.8 mA at ff with high passives, 5.5 V, −40 °C, and 13.4 mA at ss, 5.5 V, −40 °C, from the
+crossings configuration on commit a5bec8e), the hold through a 100 µs drop-out at no load, the line
+steps, whose coupling onto ``g`` keeps the comparator released, the gate stress at 5.5 V (at most
+5.5 V, on the input well switch), and the merge, whose equal sharing of current among the fingers
+holds because each finger's channel is far more resistive than the metal. It noted that the block
+adds about 4.4 µA to the quiescent current, over the 3 µA of the architecture's budget, and that
+the turn-off takes longer than the plan's 80 ns while the peak row holds. Both were left as they
+are, and the moved budget is recorded in ``notes/reverse_block_budget.rst``.
