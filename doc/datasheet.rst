@@ -1313,5 +1313,14 @@ each ended SIGNOFF PASS. The items below are limits of the design that no row ho
   conservative.
 - Undrawn blocks. The bias, the divider, the reverse block and the top level are not drawn, so they
   are simulated as schematic with estimated wire loads.
-- Crossings. ``doc/crossings.rst`` ran on commit 2d8301e, before reverse blocking and the drawn pass
-  device, and has not been run on the present design.
+- Crossings. The benches of ``doc/crossings.rst`` ran on commit 2d8301e, before reverse blocking and
+  the drawn pass device, and have not been run again. The reverse block's own benches, ``reverse``
+  and ``rev_trip``, ran at the six crossings on the design of commit 80fef8a and met every reverse
+  row (its last section).
+- Turn-off time. The pass device's drive from VOUT falls under 0.7 V 112 to 168 ns after VOUT
+  crosses VIN at 50 mA, longer than the 80 ns of the plan's timing budget. The peak current row,
+  which that budget served, holds at 12.1 mA against 20 mA.
+- Electromigration. The kit's design rules give no electromigration table. The pass device's
+  stripes and buses follow the figures of the kit's high-density standard-cell library technology
+  LEF, and each 8 µm metal4 bus carries 50 mA at 6.3 mA/µm against its 6.8 mA/µm at 90 °C. No other
+  source of limits was checked.
