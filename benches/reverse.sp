@@ -50,22 +50,12 @@ let vrev_peak_v = vecmax(v(vout) - v(vin))
 * well, and pg and the well to the substrate
 let vw = v(xdut.xcore.vw)
 let pg = v(xdut.xcore.pg)
-let vfwd_peak_v = vecmax(v(vout) - vw)
-let vfwd = vecmax(v(vin) - vw)
-if vfwd > vfwd_peak_v
-  let vfwd_peak_v = vfwd
-end
-let vfwd = vecmax(pg - vw)
-if vfwd > vfwd_peak_v
-  let vfwd_peak_v = vfwd
-end
-let vfwd = vecmax(-pg)
-if vfwd > vfwd_peak_v
-  let vfwd_peak_v = vfwd
-end
-let vfwd = vecmax(-vw)
-if vfwd > vfwd_peak_v
-  let vfwd_peak_v = vfwd
+let vfwd_peak_v = -1
+foreach junction v(vout)-vw v(vin)-vw pg-vw -pg -vw
+  let vfwd = vecmax($junction)
+  if vfwd > vfwd_peak_v
+    let vfwd_peak_v = vfwd
+  end
 end
 
 * turn-off: from vout crossing vin to the pass device's drive from vout staying under 0.7 V,
