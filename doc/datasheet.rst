@@ -216,8 +216,11 @@ switches two more sink units onto its output, so it releases about 5 mV lower, a
 The comparator's logic runs from VW and draws no static current. A leak of eight long PMOS from VW
 keeps the bias alive while VOUT is still low. A PMOS from VIN to the comparator's output, with its
 gate on VOUT, holds the comparator released while VIN is a threshold above VOUT. It ends the false
-trips at start-up and the lost operating points at the slow corner
-(``doc/notes/reverse_start_trips.rst``, ``doc/notes/rev_operating_point.rst``). The block adds about
+trips in a 10 µs start-up ramp and the lost operating points at the slow corner
+(``doc/notes/reverse_start_trips.rst``, ``doc/notes/rev_operating_point.rst``). On a supply ramp of
+1 ms or longer the comparator still trips falsely while the output rises. Each trip ties VW to VOUT,
+which forward biases the pass device's source junction to its well, and pulls PG to VOUT, which
+draws a spike of supply current. The output still settles without overshoot. The block adds about
 4.4 µA to the quiescent current, 32.2 µA at tt against 27.8 µA in the release of commit e661120.
 
 The ``reverse`` bench pulls VIN from the corner's supply to 0 V in 10 µs through 10 mΩ, with VREF
@@ -239,9 +242,9 @@ back, each way in 2 ms or in 120 ms, and counts the comparator's edges.
      - slow, 2.7 V
      - fast, 5.5 V
    * - Peak current into VIN, 10 µA
-     - 0.082 mA
-     - 0.147 mA
-     - 0.020 mA
+     - not resolved by the 20 ns step
+     - not resolved by the 20 ns step
+     - not resolved by the 20 ns step
    * - Peak current into VIN, 50 mA (row ≤ 20 mA)
      - 9.9 mA
      - 9.6 mA
@@ -293,12 +296,12 @@ extracted, and the bias, divider and reverse block are schematic.
 
 At 50 mA the peak current into VIN flows in the 110 to 170 ns that the comparator takes to pull PG
 up after the crossing (``doc/notes/reverse_comparator_speed.rst``). At 10 µA the pass device's drive
-is already under 0.7 V when VOUT crosses VIN, and the peak stays under 0.15 mA. Once VIN is at 0 V
-the current into it is not the reverse path. It is the stored charge of Cc, its copy and the supply
-filter capacitor, which returns to VIN through the 400 kΩ filter resistor and R_fix. That current
-decays from microamperes at 60 µs to a few nanoamperes after 1 ms. The junctions stay far from
-conduction, so the vertical PNP that the pass device's drain and well form with the substrate does
-not turn on.
+is already under 0.7 V when VOUT crosses VIN. The trip then returns a spike much shorter than the
+bench's 20 ns step, so its peak is not given. Once VIN is at 0 V the current into it is not the
+reverse path. It is the stored charge of Cc, its copy and the supply filter capacitor, which returns
+to VIN through the 400 kΩ filter resistor and R_fix. That current decays from microamperes at 60 µs
+to a few nanoamperes after 1 ms. The junctions stay far from conduction, so the vertical PNP that
+the pass device's drain and well form with the substrate does not turn on.
 
 In the 2 ms ramp at 10 µA the load cannot carry the output down as fast as VIN falls. VOUT − VIN
 reaches the trip at tt and slow, the comparator trips once, the output holds near 1.78 V while VIN
@@ -706,8 +709,8 @@ at tt with no load). That edge charges the 1 µF output capacitor and sets the p
 164 mA at no load and 167 mA at 36 Ω at tt, 110 and 140 mA at slow and 363 and 371 mA at fast. Over
 the mismatch samples it reaches 412 mA (fast, 36 Ω, sample 3). The output then follows the
 soft-start node to 1.8 V with an overshoot under 0.02 %. A supply that cannot deliver these peaks
-slows that edge. The reverse comparator stays released through the ramp, and VIN − VW is at most
-34 mV once the ramp is over. The figures come from the ``start`` runs of the release run.
+slows that edge. The reverse comparator stays released through the 10 µs ramp, and VIN − VW is at
+most 34 mV once the ramp is over. The figures come from the ``start`` runs of the release run.
 
 Near dropout
 ~~~~~~~~~~~~

@@ -367,7 +367,7 @@ the pass device's and the buffer's n-well at the higher of VIN and VOUT and, onc
 above VIN (corner means), pulls PG to VOUT and EAO to VSS. The pass device is drawn and simulated
 from its own extraction with the fingers merged. Findings 9 to 12 of the plan's review bear on this
 stage. The change then had one fresh review, which read only the specification, the architecture
-and the diff from commit 71e119d to a5bec8e, and gave the last three cases below.
+and the diff from commit 71e119d to a5bec8e, and gave the cases R1 to R3 below.
 
 Figures in this table come from ``signoff run --release`` on every configuration in ``signoff/``
 on commit 80fef8a (the release runs), with the EA, buffer, tracking network and pass device
@@ -455,6 +455,12 @@ run. The timed ``make test`` on the same commit gave the same figures.
      - 15.5 units on the output side, which raises the trip by about 1 mV.
      - ``reverse_trip_mismatch`` 6.93 to 17.92 mV. Mean − 3σ 6.03 mV at slow, mean + 3σ 19.34 mV
        at fast (σ 1.14 mV). ``reverse_release_mismatch`` at least 2.33 mV.
+   * - A1
+     - After the release, supply ramps of 1 ms and longer still trip the comparator at start-up,
+       and the 20 ns step does not resolve the 10 µA reverse peak.
+     - datasheet claimed more
+     - Datasheet corrected, circuit unchanged.
+     - None run.
 
 The fresh review also checked and found sound: the peak at the cold fast and hot slow crossings
 (13.8 mA at ff with high passives, 5.5 V, −40 °C, and 13.4 mA at ss, 5.5 V, −40 °C, from the

@@ -83,7 +83,7 @@ input.
 | `droplight_edges` (own) trip edges, 10 µA, 2.7 to 1.5 V and back in 2 and 120 ms ramps | ≤ 2 | 2 | tt and slow, 2 ms | extracted | met |
 | `well_drop` (own) VIN − VW down to the dropout point, 50 mA | ≤ 50 mV | 21.4 mV | slow, 85 °C | extracted | met |
 | `rev_bias_startup` (own) reverse block's bias 200 µs after the ramp | ≥ 0.5 µA | 0.667 µA | slow | extracted | met |
-| `start_trips` (own) trip edges through the start-up | 0 | 0 | every case | extracted | met |
+| `start_trips` (own) trip edges through the 10 µs start-up ramp | 0 | 0 | every case | extracted | met |
 | `start_well` (own) VIN − VW after the start-up ramp | ≤ 0.3 V | 0.034 V | fast, 36 Ω | extracted | met |
 | `restart_trips` (own) trip edges through the drop-out and return | ≤ 2 | 2 | every case | extracted | met |
 | `restart_well` (own) VIN − VW before the drop-out and after the return | ≤ 0.3 V | 0.030 V | fast, 36 Ω | extracted | met |
