@@ -241,10 +241,6 @@ back, each way in 2 ms or in 120 ms, and counts the comparator's edges.
      - tt, 3.3 V
      - slow, 2.7 V
      - fast, 5.5 V
-   * - Peak current into VIN, 10 µA
-     - not resolved by the 20 ns step
-     - not resolved by the 20 ns step
-     - not resolved by the 20 ns step
    * - Peak current into VIN, 50 mA (row ≤ 20 mA)
      - 9.9 mA
      - 9.6 mA
